@@ -1,0 +1,64 @@
+* loop.sp  loop gain by Tian's method at FB
+
+* ---- conditions -------------------------------------------------------------
+.param iload=0 cload=50p
+
+* ---- sources ----------------------------------------------------------------
+VIN VIN 0 {vdd}
+VREF0 VREF0 0 0.4
+RREF VREF0 VREF 20k
+IBIAS VIN IBIAS 2u
+RBIAS VIN IBIAS 10Meg
+RT3 TRIM3 0 1k
+RT2 TRIM2 0 1k
+RT1 TRIM1 0 1k
+RT0 TRIM0 0 1k
+
+* ---- leaves wired as in cahoot_rail, probe at FB ----------------------------
+XBIAS VIN 0 IBIAS VREF VBP VBN VCN VCP HOLD ldo_bias
+XEA VIN 0 INP VREF GATE VBP VBN VCN VCP HOLD ldo_ea
+XPASS VIN 0 GATE VOUT ldo_pass
+XMILLER GATE VOUT 0 ldo_miller
+XFF VOUT FFN ldo_feedforward
+XDIV VIN 0 VOUT VBP TRIM3 TRIM2 TRIM1 TRIM0 FB FFN ldo_divider
+
+* divider side is FB, amplifier side is INP
+VPROBE FB INP DC 0 AC 1
+IPROBE 0 INP DC 0 AC 0
+
+* ---- load -------------------------------------------------------------------
+ILOAD VOUT 0 {iload}
+CLOAD VOUT 0 {cload}
+
+.control
+save v(FB) v(INP) i(VPROBE) v(VOUT)
+op
+let vout_v = v(VOUT)
+print vout_v
+
+* voltage injection
+ac dec 40 10 1g
+let tv = -v(FB)/v(INP)
+
+* current injection
+alter VPROBE acmag=0
+alter IPROBE acmag=1
+ac dec 40 10 1g
+let io = i(VPROBE)
+let ti = -io/(io+1)
+
+* Tian's combination
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let loop_db = db(t)
+let loop_deg = 180/pi*cph(t)
+meas ac crossover_hz when loop_db=0 fall=last
+meas ac phase_deg find loop_deg when loop_db=0 fall=last
+let phase_margin_deg = 180 + phase_deg
+print phase_margin_deg
+meas ac dc_gain_db find loop_db at=10
+meas ac gain_margin_hz when loop_deg=-180 fall=1
+meas ac gain_at_180_db find loop_db at=gain_margin_hz
+let gain_margin_db = -gain_at_180_db
+print gain_margin_db
+.endc
+.end

@@ -1,0 +1,31 @@
+* psrr.sp  supply rejection at full load
+
+* ---- conditions -------------------------------------------------------------
+.param iload=10m cload=200p
+
+* ---- sources ----------------------------------------------------------------
+VIN VIN 0 DC {vdd} AC 1
+VREF0 VREF0 0 0.4
+RREF VREF0 VREF 20k
+IBIAS VIN IBIAS 2u
+RBIAS VIN IBIAS 10Meg
+RT3 TRIM3 0 1k
+RT2 TRIM2 0 1k
+RT1 TRIM1 0 1k
+RT0 TRIM0 0 1k
+
+* ---- regulator and load -----------------------------------------------------
+.include $ROOT/cells/cahoot_rail.spice
+XDUT VIN 0 VOUT VREF IBIAS TRIM3 TRIM2 TRIM1 TRIM0 cahoot_rail
+ILOAD VOUT 0 {iload}
+CLOAD VOUT 0 {cload}
+
+.control
+save v(VOUT)
+ac dec 20 10 10meg
+let psrr_db = -db(v(VOUT))
+meas ac psrr_dc_db find psrr_db at=10
+meas ac psrr_100k_db find psrr_db at=100k
+meas ac psrr_1meg_db find psrr_db at=1meg
+.endc
+.end

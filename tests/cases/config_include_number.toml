@@ -1,0 +1,2 @@
+# Reader case: an include that is not a string
+include = 3

@@ -1,0 +1,3 @@
+# Reader case: a bench without a name
+[[bench]]
+deck = "benches/loop.sp"
