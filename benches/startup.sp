@@ -1,0 +1,47 @@
+* startup.sp  start-up from a VIN ramp, hold release and overshoot
+
+* ---- conditions -------------------------------------------------------------
+.param iload=0 cload=50p ramp=10u
+
+* ---- sources ----------------------------------------------------------------
+* VIN and the chip's bias current rise together over the same ramp
+VRAMP VRAMP 0 PWL(0 0 {ramp} {vdd})
+RSRC VRAMP VIN 0.1
+VREF0 VREF0 0 0.4
+RREF VREF0 VREF 20k
+IBIAS VIN IBIAS PWL(0 0 {ramp} 2u)
+RBIAS VIN IBIAS 10Meg
+RT3 TRIM3 0 1k
+RT2 TRIM2 0 1k
+RT1 TRIM1 0 1k
+RT0 TRIM0 0 1k
+
+* ---- regulator and load -----------------------------------------------------
+.include $ROOT/cells/cahoot_rail.spice
+XDUT VIN 0 VOUT VREF IBIAS TRIM3 TRIM2 TRIM1 TRIM0 cahoot_rail
+* resistive load, 120 Ohm at 10 mA and 1.2 GOhm at zero load
+RLOAD VOUT 0 {1.2/max(iload, 1.2e-9)}
+CLOAD VOUT 0 {cload}
+
+.options method=gear
+.tran 5n {ramp+50u}
+
+.control
+save v(VIN) v(VOUT) v(xdut.hold)
+run
+
+* ---- peak and settling ------------------------------------------------------
+let vout_peak_v = vecmax(v(VOUT))
+print vout_peak_v
+let last = length(time) - 1
+let final = v(VOUT)[last]
+let outside = abs(v(VOUT) - final) gt 0.01*final
+let settle_us = vecmax(time*outside)*1e6
+print settle_us
+
+* ---- hold release -----------------------------------------------------------
+let mid = v(VIN)/2
+meas tran release_s when v(xdut.hold)=mid fall=last
+meas tran hold_release_vin_v find v(VIN) at=release_s
+.endc
+.end
