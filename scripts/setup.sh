@@ -1,0 +1,26 @@
+#!/bin/sh
+# ---------------------------------------------------------------------------
+# setup.sh  installs the packages that the build and tests use
+# ---------------------------------------------------------------------------
+set -eu
+
+# ngspice, signoff and the IHP kit come with the machine; these come from Debian
+packages="make tcl patch"
+
+missing=""
+for package in $packages; do
+    dpkg -s "$package" >/dev/null 2>&1 || missing="$missing $package"
+done
+
+if [ -n "$missing" ]; then
+    if [ "$(id -u)" -ne 0 ]; then
+        echo "setup: run as root to install:$missing" >&2
+        exit 1
+    fi
+    apt-get update -qq
+    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $missing
+fi
+
+for tool in make tclsh patch ngspice signoff; do
+    command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is not on PATH" >&2; exit 1; }
+done
