@@ -1,7 +1,7 @@
 * dropout.sp  output at 1.62 V and 10 mA against 1.80 V and 1 mA
 
 * ---- conditions -------------------------------------------------------------
-.param iload=0 cload=50p
+.param cload=50p
 
 * ---- sources ----------------------------------------------------------------
 * supply and load are set per point in the control block, not from vdd
@@ -18,7 +18,11 @@ RT0 TRIM0 0 1k
 * ---- regulator and load -----------------------------------------------------
 .include $ROOT/cells/cahoot_rail.spice
 XDUT VIN 0 VOUT VREF IBIAS TRIM3 TRIM2 TRIM1 TRIM0 cahoot_rail
-ILOAD VOUT 0 10m
+* load current in amperes is the voltage of LOADSET
+* The sink lets go below 0.5 V. An ideal sink pulls VOUT far below VSS during
+* the transient that stands in for a failed operating point, which then fails.
+VLOAD LOADSET 0 10m
+BLOAD VOUT 0 I=v(LOADSET)*tanh(max(v(VOUT), 0)/0.1)
 CLOAD VOUT 0 {cload}
 
 .control
@@ -31,9 +35,9 @@ let vin_gate_low_v = v(VIN) - v(xdut.gate)
 print vout_low_v vin_gate_low_v
 
 * reference point, 1.80 V and 1 mA
-* At ss_cold the operating point at 1.80 V can fall into the bias core's
-* zero-current state, so the point is reached by a supply sweep from 1.62 V.
-alter ILOAD dc=1m
+* Reached by a supply sweep from the headroom point, because a fresh operating
+* point at 1.80 V has fallen into the bias core's zero-current state at ss_cold.
+alter VLOAD dc=1m
 dc VIN 1.62 1.8 0.01
 let vin_gate = v(VIN) - v(xdut.gate)
 meas dc vout_ref_v find v(VOUT) at=1.8

@@ -1,7 +1,7 @@
 * iq.sp  quiescent current at zero load
 
 * ---- conditions -------------------------------------------------------------
-.param iload=0 cload=50p
+.param cload=50p
 .option method=gear
 
 * ---- sources ----------------------------------------------------------------
@@ -15,10 +15,9 @@ RT2 TRIM2 0 1k
 RT1 TRIM1 0 1k
 RT0 TRIM0 0 1k
 
-* ---- regulator, no load -----------------------------------------------------
+* ---- regulator, rail capacitance only --------------------------------------
 .include $ROOT/cells/cahoot_rail.spice
 XDUT VIN 0 VOUT VREF IBIAS TRIM3 TRIM2 TRIM1 TRIM0 cahoot_rail
-ILOAD VOUT 0 0
 CLOAD VOUT 0 {cload}
 
 .control
@@ -27,8 +26,14 @@ tran 10n 60u 0 50n
 
 * IBIAS and RBIAS draw through VIN as well
 meas tran vin_current_a avg i(VIN) from=40u to=60u
-let iq_ua = -vin_current_a*1e6
-print iq_ua
 meas tran vout_v avg v(VOUT) from=40u to=60u
+
+* a regulator that never started draws little, so it gets no figure
+if vout_v < 1.0 or vout_v > 1.4
+  echo "iq: the output does not regulate"
+else
+  let iq_ua = -vin_current_a*1e6
+  print iq_ua
+end
 .endc
 .end

@@ -35,7 +35,9 @@ let vout_peak_v = vecmax(v(VOUT))
 print vout_peak_v
 let last = length(time) - 1
 let final = v(VOUT)[last]
-let outside = abs(v(VOUT) - final) gt 0.01*final
+* VOUT must first pass 1.0 V, so a regulator that never starts can't read as settled
+meas tran rise_s when v(VOUT)=1.0 rise=1
+let outside = (abs(v(VOUT) - final) gt 0.01*final) or (time lt rise_s)
 let settle_us = vecmax(time*outside)*1e6
 print settle_us
 

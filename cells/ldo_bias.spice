@@ -15,15 +15,21 @@ XMPB4 VBN VBP SRC VIN sg13_hv_pmos w=10u l=1u ng=1
 * gm-setting resistor
 XRS VIN SRC VSS rppd w=1u l=100u b=0
 
-* NMOS mirror, long so that VBN sits above the start-up gate
+* NMOS mirror, same length as the fold sinks
 XMNA VBP VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 XMNB VBN VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 
 * ---- start-up from IBIAS ----------------------------------------------------
-* IBIAS diode, wide so that IBN stays low
+* IBIAS diode
 XMIB IBIAS IBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=1
-* pulls VBP down until VBN rises past IBN
-XMST VBP IBIAS VBN VSS sg13_hv_nmos w=2u l=1u ng=1
+* XMST pulls VBP to VSS while VBN is low. It has a gate node of its own because
+* a kick from IBIAS into VBN falls to picoamps once VBN reaches 0.3 V.
+* a quarter of the VCP diode, 0.25 uA
+XMKU KICK VCP VIN VIN sg13_hv_pmos w=1u l=4u ng=1
+* half of XMNB, so KICK falls once the core reaches a fifth of its current
+XMKD KICK VBN VSS VSS sg13_hv_nmos w=1u l=4u ng=1
+* 3 uA to 60 uA at tt as VIN goes from 0.8 V to 1.8 V
+XMST VBP KICK VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 
 * ---- cascode bias -----------------------------------------------------------
 * VCN diode, 1 uA from the reference
@@ -39,7 +45,62 @@ XMRT RS VBP VIN VIN sg13_hv_pmos w=10u l=1u ng=1
 XMRI RD VREF RS RS sg13_hv_pmos w=10u l=1u ng=1
 * sink of half the replica current, from IBIAS so it works while the core is off
 XMRS RD IBIAS VSS VSS sg13_hv_nmos w=6u l=1u ng=1
-* HOLD high while the replica is starved
+
+* ---- VIN sense --------------------------------------------------------------
+* The replica alone releases before the tail can serve FB at 0.40 V, so the
+* hold also waits for VIN to pass 1.50 V (falling threshold 1.46 V).
+* 15 units of 127 kOhm, 0.9 uA at 1.80 V, tap at 4/15 of VIN
+XRV1 VIN SV1 VSS rppd w=0.5u l=250u b=0
+XRV2 SV1 SV2 VSS rppd w=0.5u l=250u b=0
+XRV3 SV2 SV3 VSS rppd w=0.5u l=250u b=0
+XRV4 SV3 SV4 VSS rppd w=0.5u l=250u b=0
+XRV5 SV4 SV5 VSS rppd w=0.5u l=250u b=0
+XRV6 SV5 SV6 VSS rppd w=0.5u l=250u b=0
+XRV7 SV6 SV7 VSS rppd w=0.5u l=250u b=0
+XRV8 SV7 SV8 VSS rppd w=0.5u l=250u b=0
+XRV9 SV8 SV9 VSS rppd w=0.5u l=250u b=0
+XRV10 SV9 SV10 VSS rppd w=0.5u l=250u b=0
+XRV11 SV10 TAP VSS rppd w=0.5u l=250u b=0
+XRV12 TAP SV12 VSS rppd w=0.5u l=250u b=0
+XRV13 SV12 SV13 VSS rppd w=0.5u l=250u b=0
+XRV14 SV13 SV14 VSS rppd w=0.5u l=250u b=0
+XRV15 SV14 HYST VSS rppd w=0.5u l=250u b=0
+* 0.19 unit, inserted once released, 45 mV of hysteresis
+XRVH HYST VSS VSS rppd w=0.5u l=48u b=0
+* shorts XRVH while held, a few kOhm against 24.5 kOhm
+XMHY HYST OKB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+
+* ---- VIN comparator ---------------------------------------------------------
+* tail of two fifths of a reference unit, 1 uA
+* Release still lags the static threshold by 50 mV on a 10 us ramp at ss_cold.
+XMCT CT VBP VIN VIN sg13_hv_pmos w=4u l=1u ng=1
+* pair in weak inversion, bulks at CT for headroom at ss_cold
+* 16 um2 each, about 3 mV of offset at one sigma with the mirror
+XMCA CA TAP CT CT sg13_hv_pmos w=8u l=2u ng=1
+XMCB CMP VREF CT CT sg13_hv_pmos w=8u l=2u ng=1
+* mirror load, 16 um2 each for the same offset
+XMCM CA CA VSS VSS sg13_hv_nmos w=4u l=4u ng=1
+XMCN CMP CA VSS VSS sg13_hv_nmos w=4u l=4u ng=1
+* 12 nA from IBIAS, holds CMP low while the tail is off
+XMCS CMP IBIAS VSS VSS sg13_hv_nmos w=0.5u l=8u ng=1
+* CMP rises only to CT, so a plain inverter would conduct at ff_hot.
+* Second stage instead, OKB high while VIN is low.
+* 12 nA load from VBP. A stronger one fails the operating point at ss_cold and
+* 10 mA: gmin stepping pulls TAP low, OKB then asserts the hold and the current
+* sink drives VOUT far below VSS.
+XMKP OKB VBP VIN VIN sg13_hv_pmos w=0.5u l=10u ng=1
+* short, so OKB falls within nanoseconds once CMP passes its threshold
+XMKN OKB CMP VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+* minimum inverter, OK high once VIN is good
+XMOP OK OKB VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
+XMON OK OKB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
+
+* ---- hold output ------------------------------------------------------------
+* NAND, HOLD high while the replica is starved or VIN is low
+* minimum pull-ups
 XMHP HOLD RD VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
-XMHN HOLD RD VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMHQ HOLD OK VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
+* series pull-down, twice the width of a lone inverter's
+XMHN HOLD RD HN VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XMHM HN OK VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 .ends ldo_bias
