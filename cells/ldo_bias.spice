@@ -25,7 +25,7 @@ XMIB IBIAS IBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=1
 * XMST pulls VBP to VSS while VBN is low. It has a gate node of its own because
 * a kick from IBIAS into VBN falls to picoamps once VBN reaches 0.3 V.
 * a quarter of the VCP diode, 0.25 uA
-XMKU KICK VCP VIN VIN sg13_hv_pmos w=1u l=4u ng=1
+XMKU KICK VCP VIN VIN sg13_hv_pmos w=1u l=8u ng=1
 * half of XMNB, so KICK falls once the core reaches a fifth of its current
 XMKD KICK VBN VSS VSS sg13_hv_nmos w=1u l=4u ng=1
 * 3 uA to 60 uA at tt as VIN goes from 0.8 V to 1.8 V
@@ -35,9 +35,9 @@ XMST VBP KICK VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 * VCN diode, 1 uA from the reference
 XMPC VCN VBP VIN VIN sg13_hv_pmos w=4u l=1u ng=1
 XMNC VCN VCN VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1
-* VCP diode, 1 uA from IBIAS
+* VCP diode, 1 uA from IBIAS, narrow so the lower load devices keep 4 Ut at ff_hot
 XMNP VCP IBIAS VSS VSS sg13_hv_nmos w=5u l=1u ng=1
-XMPP VCP VCP VIN VIN sg13_hv_pmos w=2u l=2u ng=1
+XMPP VCP VCP VIN VIN sg13_hv_pmos w=1u l=2u ng=1
 
 * ---- start-up hold ----------------------------------------------------------
 * tail and input replica at a quarter of the tail, input at VREF
