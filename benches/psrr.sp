@@ -24,10 +24,19 @@ CLOAD VOUT 0 {cload}
 
 .control
 save v(VOUT)
-ac dec 20 10 10meg
-let psrr_db = -db(v(VOUT))
-meas ac psrr_dc_db find psrr_db at=10
-meas ac psrr_100k_db find psrr_db at=100k
-meas ac psrr_1meg_db find psrr_db at=1meg
+op
+let vout_v = v(VOUT)
+
+* no figures unless the operating point regulates, so the rows fail
+if vout_v < 1.0 or vout_v > 1.4
+  echo "psrr: the operating point does not regulate"
+  print v(VOUT)
+else
+  ac dec 20 10 10meg
+  let psrr_db = -db(v(VOUT))
+  meas ac psrr_dc_db find psrr_db at=10
+  meas ac psrr_100k_db find psrr_db at=100k
+  meas ac psrr_1meg_db find psrr_db at=1meg
+end
 .endc
 .end

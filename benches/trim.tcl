@@ -29,16 +29,16 @@ proc ::trimbench::number {word} {
     return [expr {double($word)}]
 }
 
-# Lines of the log that make a run worthless. A fresh operating point that
-# falls back to ngspice's transient op is counted too, because at -40 C it
-# was seen to converge on a regulator output of -22 V.
+# Lines of the log that make a run worthless. A transient operating point
+# that converged is not among them, because the regulator's operating point
+# needs it at some temperatures and samples. Its VOUT is held to the
+# regulating window by trimbench::regulates instead.
 proc ::trimbench::faults {text} {
     set patterns {
         {^\s*(error|fatal)\M}
         {error:}
         {timestep too small}
         {simulation\(s\) aborted}
-        {transient op started}
         {no such (vector|command)}
         {is not available}
         {could not|cannot open|unable to}
@@ -128,6 +128,16 @@ proc ::trimbench::sweep {text from to} {
 # Figures
 # ---------------------------------------------------------------------------
 
+# A point outside the window means the regulator did not start, as after a
+# transient operating point that kept the hold asserted.
+proc ::trimbench::regulates {vout} {
+    set vout [number $vout]
+    if {$vout < 1.0 || $vout > 1.4} {
+        error "trimbench: VOUT of $vout V is not regulated"
+    }
+    return $vout
+}
+
 # Largest |VOUT - target| in mV, and the temperature where it occurs
 proc ::trimbench::worst {points target} {
     if {![llength $points]} {
@@ -197,10 +207,11 @@ VREF0  VREF0  0      0.4
 RREF   VREF0  VREF   20k
 IBIAS  VIN    IBIAS  2u
 RBIAS  VIN    IBIAS  10Meg
-VTRIM3 DRIVE3 0      0
-VTRIM2 DRIVE2 0      0
-VTRIM1 DRIVE1 0      0
-VTRIM0 DRIVE0 0      0
+.param trim3=0 trim2=0 trim1=0 trim0=0
+VTRIM3 DRIVE3 0      {trim3}
+VTRIM2 DRIVE2 0      {trim2}
+VTRIM1 DRIVE1 0      {trim1}
+VTRIM0 DRIVE0 0      {trim0}
 RT3    DRIVE3 TRIM3  1k
 RT2    DRIVE2 TRIM2  1k
 RT1    DRIVE1 TRIM1  1k
@@ -208,7 +219,9 @@ RT0    DRIVE0 TRIM0  1k
 
 * regulator and load
 XDUT VIN 0 VOUT VREF IBIAS TRIM3 TRIM2 TRIM1 TRIM0 cahoot_rail
-ILOAD VOUT 0 @LOAD@
+* The sink lets go below 0.5 V, so an operating point search that starts with
+* the regulator off can't drag VOUT to -21 V, where it then fails.
+BLOAD VOUT 0 I=@LOAD@*tanh(max(v(VOUT), 0)/0.1)
 .end
 }]
 }
@@ -300,19 +313,26 @@ proc ::trimbench::run {} {
     if {[temperatures $text] ne [list [number $trim_temp]]} {
         error "trimbench: VOUT0 was taken at [temperatures $text] C, not $trim_temp C"
     }
-    set vout0 [scalar $text v(vout)]
+    set vout0 [regulates [scalar $text v(vout)]]
 
     lassign [choose $vout0] code reject
 
     # trimmed output from 27 C to each end
+    # The pins are set by alterparam and reset, so that the sweep starts from a
+    # fresh operating point. After a plain alter of the pin sources, Newton from
+    # the code 0000 solution failed for some samples. Reset keeps the sample.
     set alters {}
     foreach bit [trim::bits $code] pin {3 2 1 0} {
-        lappend alters "alter VTRIM$pin dc=[expr {$bit * $vlogic}]"
+        lappend alters "alterparam trim$pin=[expr {$bit * $vlogic}]"
     }
+    lappend alters reset
     set down [step $session [concat $alters [list "dc temp $trim_temp $cold -$temp_step" "print v(vout)"]]]
     set up   [step $session [list "dc temp $trim_temp $hot $temp_step" "print v(vout)"]]
     close_session $session
     set points [concat [sweep $down $trim_temp $cold] [sweep $up $trim_temp $hot]]
+    foreach point $points {
+        regulates [lindex $point 1]
+    }
 
     lassign [worst $points $::trim::target] error_mv worst_temp
     puts [format "vout0_v            = %.6f" $vout0]

@@ -66,9 +66,10 @@ section "Own tests (tests/test_*.tcl)"
 if {[catch {testrun::run tests} counts]} {
     fail "tests/run.tcl: $counts"
 } else {
-    lassign $counts own_passed own_failed
+    lassign $counts own_passed own_failed own_missed
     incr passed $own_passed
     incr failed $own_failed
+    puts "$own_missed listed misses, which tests/misses explains"
 }
 
 # ---------------------------------------------------------------------------

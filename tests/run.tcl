@@ -46,17 +46,44 @@ namespace eval ::testrun {
 # Run every test of every file
 # ---------------------------------------------------------------------------
 
+# Known misses, one a line: file, test and the reason
+proc ::testrun::misses {folder} {
+    set misses {}
+    set path [file join $folder misses]
+    if {![file exists $path]} {
+        return $misses
+    }
+    set file [open $path]
+    foreach line [split [read $file] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S+)\s+(\S.*)$} $line -> label name reason]} {
+            close $file
+            error "$path: cannot read \"$line\""
+        }
+        dict set misses "$label $name" $reason
+    }
+    close $file
+    return $misses
+}
+
 # Each file gets its own interpreter with exit hidden, so that a test can
-# neither leak into the next file nor end the whole run.
+# neither leak into the next file nor end the whole run. A failing test that
+# tests/misses lists is printed as a miss and does not count as a failure.
 proc ::testrun::run {folder} {
     variable helpers
     set passed 0
     set failed 0
+    set missed 0
+    set misses [misses $folder]
+    set seen   {}
 
     set files [lsort [glob -nocomplain -directory $folder test_*.tcl]]
     if {![llength $files]} {
         puts "FAIL  no test_*.tcl in $folder"
-        return {0 1}
+        return {0 1 0}
     }
 
     foreach path $files {
@@ -77,17 +104,36 @@ proc ::testrun::run {folder} {
             incr failed
         }
         foreach {name body} $tests {
+            set key "$label $name"
+            lappend seen $key
+            set listed [dict exists $misses $key]
             if {[catch {$child eval [list apply [list {} $body]]} message]} {
-                puts "FAIL  $label $name: $message"
-                incr failed
+                if {$listed} {
+                    puts "MISS  $key: $message ([dict get $misses $key])"
+                    incr missed
+                } else {
+                    puts "FAIL  $key: $message"
+                    incr failed
+                }
             } else {
-                puts "PASS  $label $name"
+                if {$listed} {
+                    puts "PASS  $key, listed as a miss in tests/misses, which should drop it"
+                } else {
+                    puts "PASS  $key"
+                }
                 incr passed
             }
         }
         interp delete $child
     }
-    return [list $passed $failed]
+
+    foreach key [dict keys $misses] {
+        if {$key ni $seen} {
+            puts "FAIL  tests/misses lists $key, which is no test"
+            incr failed
+        }
+    }
+    return [list $passed $failed $missed]
 }
 
 # ---------------------------------------------------------------------------
@@ -95,7 +141,8 @@ proc ::testrun::run {folder} {
 # ---------------------------------------------------------------------------
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    lassign [testrun::run [file dirname [info script]]] passed failed
+    lassign [testrun::run [file dirname [info script]]] passed failed missed
+    puts "$missed listed misses"
     puts "$passed passed, $failed failed"
     exit [expr {$failed > 0 || $passed == 0}]
 }

@@ -114,12 +114,21 @@ test choose_code {
 
 test faults_found {
     set found [trimbench::faults [case trim_failed_op.txt]]
-    check::equal [llength $found] 6
-    check::equal [lindex $found 0] "Note: Transient op started"
-    check::equal [lindex $found 3] {doAnalyses: OP:  Timestep too small; trouble with node "vref"}
+    check::equal [llength $found] 5
+    check::equal [lindex $found 0] "Error: Transient op failed, timestep too small"
+    check::equal [lindex $found 2] {doAnalyses: OP:  Timestep too small; trouble with node "vref"}
 
-    # a transient op that converged still counts
-    check::equal [trimbench::faults [case trim_transient_op.txt]] {{Note: Transient op started}}
+    # a transient op that converged is judged by its VOUT instead
+    check::equal [trimbench::faults [case trim_transient_op.txt]] {}
+}
+
+test regulating_window {
+    check::equal [trimbench::regulates 1.2] 1.2
+    check::equal [trimbench::regulates 1.0] 1.0
+    check::fails {trimbench::regulates -22.3} "*not regulated*"
+    check::fails {trimbench::regulates 0.003} "*not regulated*"
+    check::fails {trimbench::regulates 1.45} "*not regulated*"
+    check::fails {trimbench::regulates 1.2x}
 }
 
 test faults_clean {

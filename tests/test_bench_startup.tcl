@@ -1,0 +1,95 @@
+# ---------------------------------------------------------------------------
+# test_bench_startup.tcl  start-up figures on a known output
+# ---------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] bench_harness.tcl]
+
+# ---- known waveform ---------------------------------------------------------
+
+# VOUT stays at 0 V until START, passes CROSS_LEVEL at CROSS, reaches PEAK
+# at PEAK_TIME and returns linearly to FINAL by SETTLE_END.
+set ::base {
+    start       3u
+    cross       8u
+    cross_level 1.0
+    peak_time   12u
+    peak        1.260
+    settle_end  20u
+    final       1.200
+    release     1.5
+}
+
+proc run_startup {overrides {conditions {}} {circuit {}}} {
+    if {$circuit eq ""} {
+        set circuit [benchrun::standin standin_startup.sp]
+    }
+    benchrun::run startup $circuit [dict merge $::base $overrides] $conditions
+}
+
+# The bench takes the last sample outside the band, up to one 5 ns step early
+proc check_settle {figures expected} {
+    check::near [benchrun::figure $figures settle_us] [expr {$expected - 0.003}] 0.005
+}
+
+# ---------------------------------------------------------------------------
+# Known answers
+# ---------------------------------------------------------------------------
+
+test overshoot_then_settle {
+    # band of 12 mV entered 6.4 us into the 8 us return from 1.26 V
+    set figures [run_startup {}]
+    check::near [benchrun::figure $figures vout_peak_v] 1.260 1e-6
+    check_settle $figures 18.4
+    check::near [benchrun::figure $figures hold_release_vin_v] 1.5 0.001
+}
+
+test slow_approach_from_below {
+    # 1.0 V at 8 us to 1.2 V at 30 us, band entered at 1.188 V
+    set figures [run_startup {peak_time 30u peak 1.200 settle_end 40u}]
+    check::near [benchrun::figure $figures vout_peak_v] 1.200 1e-6
+    check_settle $figures 28.68
+}
+
+test band_follows_final_level {
+    # 1 % of 1.1 V is 11 mV, entered 6.533 us into the 8 us return from 1.16 V
+    set figures [run_startup {peak 1.160 final 1.100}]
+    check_settle $figures 18.533
+}
+
+test release_follows_hold_not_time {
+    set figures [run_startup {release 1.3}]
+    check::near [benchrun::figure $figures hold_release_vin_v] 1.3 0.001
+    set figures [run_startup {} {vdd 1.62}]
+    check::near [benchrun::figure $figures hold_release_vin_v] 1.5 0.001
+    check_settle $figures 18.4
+}
+
+# ---------------------------------------------------------------------------
+# No start
+# ---------------------------------------------------------------------------
+
+# The bench's meas of the 1.0 V crossing errors out, so the whole run fails
+# and signoff gets no settle_us.
+test no_start_fails_the_run {
+    check::fails {run_startup {cross_level 0.9 peak 0.98 final 0.95}} \
+        {*ngspice error*}
+    check::equal [regexp {(?n)^settle_us\s*=} $benchrun::log] 0
+}
+
+test hold_never_released_fails_the_run {
+    check::fails {run_startup {release 2.5}} {*ngspice error*}
+}
+
+# ---------------------------------------------------------------------------
+# Broken input
+# ---------------------------------------------------------------------------
+
+test missing_hold_fails {
+    set circuit [benchrun::standin standin_startup.sp]
+    regsub -line {^BHOLD.*$} $circuit "" circuit
+    check::fails [list run_startup {} {} $circuit]
+}
+
+test garbled_value_fails {
+    check::fails {run_startup {peak oops}}
+}
