@@ -16,8 +16,8 @@ let ip = i(VO)
 meas dc vg_25u find v(GATE) when ip=25e-6
 let vsg_25u_v = v(VIN)[0] - vg_25u
 print vsg_25u_v
-meas dc ileak_na find ip at=1.98
-let ileak_na = ileak_na*1e9
+meas dc ileak_a find ip at=1.98
+let ileak_na = ileak_a*1e9
 print ileak_na
 .endc
 .end

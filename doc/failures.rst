@@ -51,3 +51,73 @@ With Cff at 15 pF and Rz at 20 kOhm the loop bench gave 46.8 degrees at tt,
 0.1 mA with 200 pF, with its best at 11.4 pF. Rz at 24 kOhm then gave a
 minimum of 48.3 degrees over all corners and loads (ff_hot, 0 mA, 200 pF),
 while 30 kOhm left only 51 degrees at 10 mA with a 13 MHz crossover.
+
+5 Bias core never started from a ramp
+=====================================
+
+The first start-up device had its gate on the IBIAS diode (0.64 V) and its
+source on VBN. Once VBN reached 0.3 V its current fell to picoamps, and the
+reference would have taken milliseconds to start. The startup bench at tt and
+ss_cold showed the core off and VOUT below 25 mV at the end of the run. A
+KICK node now drives a device from VBP to VSS. KICK is pulled up by a quarter
+of the VCP diode current (0.25 uA) and pulled down by a mirror of VBN, so the
+kick ends once the core carries a fifth of its current. The core now starts
+near VIN = 0.9 V at ss_cold.
+
+6 Start-up hold released too early
+==================================
+
+With the core starting, the replica hold released at VIN of 1.24 V at ss_cold
+and 0.89 V at ff_hot, and the ff_hot output peaked at 1.299 V, 21 mV under the
+start-up limit. The hold now also waits for VIN to pass 1.50 V. An rppd
+divider puts 4/15 of VIN against VREF in a weak-inversion comparator, a
+switched 0.19-unit resistor gives 45 mV of hysteresis, and a NAND joins the
+comparator with the replica. The comparator's high level reaches only its tail
+node, so a second stage with a 0.25 uA load takes the place of an inverter.
+Release is now at 1.543 V to 1.555 V and the peak is 1.230 V.
+
+7 VIN sense broke the operating point
+=====================================
+
+With the first version of the VIN comparator, the loop and psrr benches lost
+their operating point at ss_cold and 10 mA. Gmin stepping pulled the 350 kOhm
+sense tap below VREF, the hold asserted, and the ideal 10 mA sink then drove
+VOUT far below ground. The second stage's load was cut to 12 nA so that it
+cannot assert the hold until the tap reads correctly, and every bench now
+loads VOUT with a sink that lets go below 0.5 V (I = iload tanh(VOUT / 0.1 V),
+within 1e-8 of the set current above 1.0 V).
+
+8 Operating points converged only in the transient fallback
+===========================================================
+
+In the trim bench, 6 of 30 mismatch samples lost the operating point at
+27 C. The bench's ideal 1 mA sink drew VOUT to -21 V while the hold was
+asserted during source stepping. The soft sink removed that state, and
+``rshunt=1e12`` in the configuration let source stepping finish for the
+sample that still stalled on the rppd string. Fresh operating points below
+0 C and after a trim code change still need ngspice's transient fallback
+for some samples. The trim bench therefore sets the code by alterparam and
+reset, keeps the sample's mismatch, and accepts a transient operating point
+whose VOUT lies between 1.0 V and 1.4 V. The other benches print no figure
+outside that window, so a regulator that never started fails its rows.
+
+9 Load devices in triode at ff_hot and zero load
+================================================
+
+The regulation bench at ff_hot and 0 mA gave VIN - GATE of 0.291 V, the lower
+PMOS load devices 45 mV short of 4 Ut, and an amplifier gain of 31 dB. The
+drain voltage of the lower devices is set by the VCP diode and not by GATE,
+so the VCP diode was narrowed from 2 um by 2 um to 1 um by 2 um. The lower
+devices now sit 32.6 mV above 4 Ut. The upper cascode takes the shortfall
+instead, so the gain is still 32 dB and VOUT is 1.2050 V there, inside the
+vout_corners row. Only a higher pass source-gate voltage at zero load would
+remove the case, and the divider current and pass width are already at the
+values the other rows allow.
+
+10 PSRR printed for a regulator that never started
+==================================================
+
+The known-answer tests of the bench measurements showed that the psrr bench
+printed a rejection for any operating point, so an output stuck at 0.3 V
+still read 46 dB. The bench now prints no figure unless VOUT lies between
+1.0 V and 1.4 V, as the other benches do.
