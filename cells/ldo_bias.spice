@@ -103,4 +103,12 @@ XMHQ HOLD OK VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 * series pull-down, twice the width of a lone inverter's
 XMHN HOLD RD HN VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XMHM HN OK VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+
+* ---- estimated wire loads --------------------------------------------------
+* bias lines run to the amplifier and the divider's level shifters
+XCW1 VBP VSS cparasitic c=50f
+XCW2 VBN VSS cparasitic c=30f
+XCW3 VCN VSS cparasitic c=30f
+XCW4 VCP VSS cparasitic c=30f
+XCW5 HOLD VSS cparasitic c=20f
 .ends ldo_bias
