@@ -15,12 +15,14 @@ XM1 FOLDA INP TAIL TAIL sg13_hv_pmos w=20u l=1u ng=2
 XM2 FOLDB INN TAIL TAIL sg13_hv_pmos w=20u l=1u ng=2
 
 * ---- load-tracking boost ----------------------------------------------------
-* The sense device copies the pass device at 1/3300, about 3 uA at 10 mA.
-* Two tail units cap it at half the tail, so the sinks are never swamped
-* while GATE is low.
+* The sense device copies the pass device at 1/1670, about 6 uA at 10 mA.
+* Three tail units cap it at three quarters of the tail, which scales with
+* temperature as the tail does, so the sinks are never swamped while GATE
+* is low.
 XMBL BOOST VBP VIN VIN sg13_hv_pmos w=10u l=1u ng=1
 XMBL2 BOOST VBP VIN VIN sg13_hv_pmos w=10u l=1u ng=1
-XMB TAIL OUT BOOST VIN sg13_hv_pmos w=0.75u l=0.5u ng=1
+XMBL3 BOOST VBP VIN VIN sg13_hv_pmos w=10u l=1u ng=1
+XMB TAIL OUT BOOST VIN sg13_hv_pmos w=1.5u l=0.5u ng=1
 
 * ---- fold sinks and NMOS cascodes -------------------------------------------
 * 12.5 uA sinks, five reference units each

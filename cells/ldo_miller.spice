@@ -3,8 +3,8 @@
 * ---------------------------------------------------------------------------
 
 .subckt ldo_miller GATE VOUT VSS
-* Rz 24 kOhm; 30 kOhm left 51 degrees at 10 mA, 14 kOhm lost 1 degree at 0 mA
-XRZ GATE MID VSS rppd w=0.5u l=47u b=0
+* Rz 20 kOhm; 24 kOhm left 52 degrees at 10 mA with the 6 uA boost
+XRZ GATE MID VSS rppd w=0.5u l=38u b=0
 * Cc 1.5 pF, bottom plate on VOUT; the pass Cgd adds about 0.9 pF
 XCC MID VOUT cap_cmim w=31.6u l=31.6u
 * estimated wire load between Rz and Cc
