@@ -19,7 +19,7 @@ RT0 TRIM0 0 1k
 .include $ROOT/cells/cahoot_rail.spice
 XDUT VIN 0 VOUT VREF IBIAS TRIM3 TRIM2 TRIM1 TRIM0 cahoot_rail
 * load current in amperes is the voltage of LOADSET
-* The sink lets go below 0.5 V. An ideal sink pulls VOUT far below VSS during
+* The sink lets go below about 0.2 V. An ideal sink pulls VOUT far below VSS during
 * the transient that stands in for a failed operating point, which then fails.
 VLOAD LOADSET 0 10m
 BLOAD VOUT 0 I=v(LOADSET)*tanh(max(v(VOUT), 0)/0.1)

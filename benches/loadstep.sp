@@ -21,7 +21,7 @@ XDUT VIN 0 VOUT VREF IBIAS TRIM3 TRIM2 TRIM1 TRIM0 cahoot_rail
 * load current in amperes is the voltage of LOADSET
 * rising edge at 20 us, falling edge at 40 us
 VLOAD LOADSET 0 PWL(0 100u 20u 100u 21u 10m 40u 10m 41u 100u 60u 100u)
-* The sink lets go below 0.5 V. An ideal sink pulls VOUT far below VSS during
+* The sink lets go below about 0.2 V. An ideal sink pulls VOUT far below VSS during
 * the transient that stands in for a failed operating point, which then fails.
 BLOAD VOUT 0 I=v(LOADSET)*tanh(max(v(VOUT), 0)/0.1)
 CLOAD VOUT 0 {cload}

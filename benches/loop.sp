@@ -27,7 +27,7 @@ VPROBE FB INP DC 0 AC 1
 IPROBE 0 INP DC 0 AC 0
 
 * ---- load -------------------------------------------------------------------
-* The sink lets go below 0.5 V. An ideal sink pulls VOUT far below VSS during
+* The sink lets go below about 0.2 V. An ideal sink pulls VOUT far below VSS during
 * the transient that stands in for a failed operating point, which then fails.
 BLOAD VOUT 0 I={iload}*tanh(max(v(VOUT), 0)/0.1)
 CLOAD VOUT 0 {cload}

@@ -17,7 +17,7 @@ RT0 TRIM0 0 1k
 * ---- regulator and load -----------------------------------------------------
 .include $ROOT/cells/cahoot_rail.spice
 XDUT VIN 0 VOUT VREF IBIAS TRIM3 TRIM2 TRIM1 TRIM0 cahoot_rail
-* The sink lets go below 0.5 V. An ideal sink pulls VOUT far below VSS during
+* The sink lets go below about 0.2 V. An ideal sink pulls VOUT far below VSS during
 * the transient that stands in for a failed operating point, which then fails.
 BLOAD VOUT 0 I={iload}*tanh(max(v(VOUT), 0)/0.1)
 CLOAD VOUT 0 {cload}

@@ -219,7 +219,7 @@ RT0    DRIVE0 TRIM0  1k
 
 * regulator and load
 XDUT VIN 0 VOUT VREF IBIAS TRIM3 TRIM2 TRIM1 TRIM0 cahoot_rail
-* The sink lets go below 0.5 V, so an operating point search that starts with
+* The sink lets go below about 0.2 V, so an operating point search that starts with
 * the regulator off can't drag VOUT to -21 V, where it then fails.
 BLOAD VOUT 0 I=@LOAD@*tanh(max(v(VOUT), 0)/0.1)
 .end

@@ -9,9 +9,10 @@ case, its severity, the fix and the run that now covers it, with the figure
 that run gave on the transistor schematic.
 
 Unless a row says otherwise, the figures come from ``signoff run
-signoff/cahoot_rail.toml`` on a clean clone of commit ae69b96 (2026-12-25).
-Figures at crossings, which are not CI corners, come from ``signoff sim`` of
-the same bench with ``--at vdd=...``.
+crossings/crossings.toml`` on a clean clone of commit 7059a48 (2026-12-25),
+which runs every row at the three locked corners and at six crossings. Other
+figures come from ``signoff sim`` of one bench at the same commit, with the
+conditions given.
 
 1 Plan review
 =============
@@ -34,13 +35,13 @@ The findings of the plan review are given in the following table.
        temperature and the pass Cgd adds to Cc.
      - high
      - Constant-gm bias (K = 4, 26 kOhm rppd). Divider of 45 units, 26 uA
-       at tt. Cc 1.5 pF plus Cgd, Rz 24 kOhm, W 2.5 mm. The PSRR lever was
+       at tt. Cc 1.5 pF plus Cgd, Rz 20 kOhm, W 2.5 mm. The PSRR lever was
        needed as well (a load-tracking tail boost, see finding 6).
      - loop at ss_cold and ff_hot, psrr at ff_hot, 10 mA
-     - ss_cold, 200 pF and 50 pF: 56.5 and 67.2 degrees at 0.1 mA, 61.3 and
-       67.6 at 1 mA, 70.9 and 103.7 at 10 mA. ff_hot, 0 mA, 200 pF:
-       47.9 degrees. PSRR at 100 kHz at ff_hot: 23.8 dB (lowest corner
-       ss_cold, 21.1 dB).
+     - ss_cold, 200 pF and 50 pF: 56.1 and 71.2 degrees at 0.1 mA, 65.4 and
+       83.7 at 1 mA, 72.0 and 104.4 at 10 mA. ff_hot, 0 mA, 200 pF:
+       47.3 degrees. PSRR at 100 kHz at ff_hot: 24.3 dB (ss_cold 21.9 dB,
+       and 20.0 dB at the ss, 125 C, 1.62 V crossing).
    * - 2
      - Four 1 um mux switches put an 18 MHz pole at FB, which a loop break
        that drives INP directly hides.
@@ -50,12 +51,12 @@ The findings of the plan review are given in the following table.
        known-answer test against a three-pole loop (tests/test_loop_bench.tcl,
        within 0.5 degree and 0.3 dB).
      - loop at ss_cold, and the ringing of a 2 uA load step (benches/ringing.sp)
-     - ss_cold, 1 mA, 200 pF: 61.3 degrees. Ringing at 0 mA and 200 pF:
-       the overshoot decays by 7.3 per half period at tt and 8.2 at ff_hot,
-       which a second-order fit reads as 54.5 and 56.2 degrees against the
-       loop bench's 48.6 and 47.9. The ring period gives 584 kHz against a
-       689 kHz crossover at tt. ss_cold shows no overshoot (loop bench
-       51.9 degrees). Ringing runs by ``signoff sim`` at commit 7ebc682.
+     - ss_cold, 1 mA, 200 pF: 65.4 degrees. Ringing at 0 mA and 200 pF:
+       the overshoot decays by 7.0 per half period at tt and 7.7 at ff_hot,
+       which a second-order fit reads as 53.9 and 55.2 degrees against the
+       loop bench's 47.9 and 47.3, so the bench errs low. The ring period
+       gives 585 kHz against a 681 kHz crossover at tt. ss_cold shows no
+       overshoot (loop bench 51.1 degrees).
    * - 3
      - Start-up at ss_cold, 0 mA, 10 us ramp. The tail and mux have no
        headroom, GATE sits at its floor and VOUT follows VIN to 1.37 V to
@@ -66,11 +67,11 @@ The findings of the plan review are given in the following table.
        a kick device (cahoot-rail failures, section 5).
      - startup at every corner, 0 and 10 mA, 50 and 200 pF; crossings at
        ss, -40 C, 1.98 V and with a 100 us ramp
-     - Peak at most 1.230 V (ff_hot, 0 mA, 200 pF), settled within 12.7 us,
+     - Peak at most 1.231 V (ff_hot, 0 mA, 200 pF), settled within 12.6 us,
        hold released at 1.543 V to 1.555 V. Crossing at ss, -40 C, 1.98 V:
-       peak 1.205 V, release at 1.562 V. 100 us ramp: release at 1.504 V to
-       1.512 V, peak 1.212 V. The crossing runs used the bias cell before the
-       VCP diode was narrowed in commit d7e3301.
+       peak 1.206 V, release at 1.562 V. 100 us ramp: release at 1.504 V to
+       1.512 V, peak 1.211 V. Codes 0111 and 1000 from the start: peaks
+       1.287 V and 1.167 V at ff_hot.
    * - 4
      - A model without the pass Cgs and Cgd reads PSRR at 100 kHz 3.4 dB
        high at ff_hot.
@@ -87,17 +88,19 @@ The findings of the plan review are given in the following table.
        differentiator stays held back.
      - loadstep at ff_hot, 50 pF, printing the pull-down current with the
        input pair fully steered; crossing at ff, 125 C, 1.62 V
-     - 216.7 mV with 15.0 uA of pull-down. Crossing: 220.0 mV (50 pF) and
-       223.8 mV (200 pF) with 14.6 uA.
+     - 216.0 mV with 13.4 uA of pull-down. Crossing: 218.3 mV (50 pF) and
+       224.7 mV (200 pF) with 13.3 uA.
    * - 6
      - A replica tail boost barely helps the undershoot, and a 1.36 times
        boost cuts the ss_cold, 10 mA margin to 41 degrees while raising iq.
      - medium
-     - The boost serves PSRR only. A 0.75 um copy of the pass device adds
-       about 3 uA to the 10 uA tail at 10 mA (1.3 times), capped at 5 uA by
-       two tail units, with no change to the fold sinks.
+     - The boost serves PSRR only. A 1.5 um copy of the pass device adds
+       about 6 uA to the 10 uA tail at 10 mA, capped at three quarters of the
+       tail by three tail units, with no change to the fold sinks. The plan's
+       1.3 times did not reach 20 dB at the ss, 125 C, 1.62 V crossing (see
+       section 3), so the boost is larger and the loop bench decides.
      - loadstep at ff_hot, 50 pF; loop at ss_cold, 10 mA, 200 pF; iq at tt
-     - 216.7 mV; 70.9 degrees; 61.3 uA.
+     - 216.0 mV; 72.0 degrees (63.1 at tt); 61.3 uA.
    * - 7
      - At ff_hot, 0 mA, the pass device needs only 0.21 V to 0.24 V of
        source-gate voltage, the lower load device falls into triode and the
@@ -152,6 +155,54 @@ The ``hold_release`` row of signoff/cahoot_rail.toml keeps it.
      - With the replica alone the hold released at 1.24 V (ss_cold) and
        0.89 V (ff_hot). The ff_hot peak was 1.299 V, while the predicted
        ss_cold overshoot did not appear (1.209 V). Now release at
-       1.543 V to 1.555 V, peak 1.230 V. Mismatch: release at 1.525 V to
+       1.543 V to 1.555 V, peak 1.231 V. Mismatch: release at 1.525 V to
        1.561 V, sigma 12.6 mV, run by ``signoff sim --samples 10`` before
        commit d7e3301.
+
+3 Review of the changes
+=======================
+
+The start-up hold, the bias kick, the load-tracking boost and the new
+compensation values were reviewed again by a reviewer who saw only the
+specification, the plan and a list of the changes. The cases are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 25 18 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Figure
+   * - 1
+     - A divider of 45 units of 1 kOhm in series can only place taps a whole
+       unit apart, 75 mV to 86 mV of output, not 8 mV.
+     - high
+     - None needed. The case does not hold, because the string is 45 units
+       of resistance built from 202 unit resistors. Each trim step is a
+       group of 9 to 11 units in parallel, placed so that the error of each
+       tap is carried into the next.
+     - A scratch DC run of the divider alone at every code, and the startup
+       runs at codes 0111 and 1000
+     - Every code within 0.6 mV of 1.200 V + 8 mV x k at tt. Start-up at
+       code 0111 settles at 1.256 V and at code 1000 at 1.136 V.
+   * - 2
+     - The boost is fixed by the pass current while the constant-gm tail
+       grows with temperature, so the boost's share falls when hot. At ss,
+       125 C, 1.62 V and 10 mA the PSRR at 100 kHz lands near 20 dB.
+     - medium
+     - Boost doubled to about 6 uA at 10 mA and capped at three quarters of
+       the tail, which scales with temperature. Rz lowered to 20 kOhm to
+       give back the margin at 10 mA. The attempts are in the failure notes,
+       section 11.
+     - psrr and loop at the crossings, loop at ss_cold, 10 mA, 200 pF
+     - Before: 19.19 dB. After: 20.02 dB at the crossing, 21.9 dB at
+       ss_cold. Loop at 10 mA and 200 pF: 72.0 degrees at ss_cold, 63.1 at
+       tt. The crossing holds its row by 0.02 dB on the schematic, so
+       extraction must be watched there.
+
+The reviewer also noted that the soft current sink of the benches lets go
+below about 0.2 V rather than 0.5 V, and the bench comments were corrected.

@@ -84,7 +84,7 @@ their operating point at ss_cold and 10 mA. Gmin stepping pulled the 350 kOhm
 sense tap below VREF, the hold asserted, and the ideal 10 mA sink then drove
 VOUT far below ground. The second stage's load was cut to 12 nA so that it
 cannot assert the hold until the tap reads correctly, and every bench now
-loads VOUT with a sink that lets go below 0.5 V (I = iload tanh(VOUT / 0.1 V),
+loads VOUT with a sink that lets go below about 0.2 V (I = iload tanh(VOUT / 0.1 V),
 within 1e-8 of the set current above 1.0 V).
 
 8 Operating points converged only in the transient fallback
@@ -121,3 +121,46 @@ The known-answer tests of the bench measurements showed that the psrr bench
 printed a rejection for any operating point, so an output stuck at 0.3 V
 still read 46 dB. The bench now prints no figure unless VOUT lies between
 1.0 V and 1.4 V, as the other benches do.
+
+11 PSRR at 100 kHz below 20 dB at ss, 125 C and 1.62 V
+======================================================
+
+The crossing runs (``signoff run crossings/crossings.toml``) gave 19.19 dB at
+100 kHz and 10 mA with ss transistors at 125 C and 1.62 V, against 20.9 dB at
+ss_cold. The boost was fixed at 3 uA by the pass current, while the
+constant-gm tail grows with temperature, so the boost's share was smallest
+there. The pass device is also close to triode at 1.62 V and 125 C, which
+raises its gate-drain capacitance. The attempts, each run by ``signoff sim``
+of the psrr and loop benches at that crossing and at the locked corners,
+are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - PSRR at 100 kHz (dB)
+     - Cost
+   * - copy 1.1 um, cap of three tail units
+     - 19.68
+     - 10 mA margin at tt 54.9 degrees
+   * - the same with the pass device at 2 mm
+     - 19.84
+     - PSRR at DC 46.5 dB, 10 mA margin at tt 48.5 degrees
+   * - the same with Cc of 1.25 pF at 2.5 mm
+     - 20.46
+     - zero-load margin 45.4 degrees
+   * - copy 1.5 um, cap of two tail units
+     - 19.74
+     - none to speak of
+   * - the same with the pass device at 3 mm
+     - 19.56
+     - Cgd grows faster than the gain
+   * - copy 1.5 um, cap of three tail units
+     - 20.02
+     - 10 mA margin at tt 51.9 degrees
+   * - the same with Rz of 20 kOhm
+     - 20.02
+     - zero-load margin 0.4 degree lower (47.1 at the crossing)
+
+The last row was kept. The crossing now meets its row by 0.02 dB on the
+schematic, and extraction will have to be checked there first.
