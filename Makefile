@@ -10,7 +10,7 @@ GENERATED  := $(GENERATORS:cells/%_gen.tcl=cells/%.spice)
 MODELS     := $(wildcard model/*.va)
 OSDI       := $(MODELS:model/%.va=build/model/%.osdi)
 
-.PHONY: build sim test clean
+.PHONY: build sim test crossings clean
 .DELETE_ON_ERROR:
 
 # ---------------------------------------------------------------------------
@@ -60,6 +60,10 @@ sim: build
 
 test: build
 	tclsh scripts/test.tcl
+
+# Every row at the locked corners and six crossings, by hand and outside CI
+crossings: build
+	signoff run crossings/crossings.toml
 
 clean:
 	rm -rf build spec

@@ -104,7 +104,9 @@ configuration in signoff/, and end with an "N passed, N failed" line:
 
     sh scripts/setup.sh && make test
 
-CI (.ci/run) runs the second command.
+CI (.ci/run) runs the second command. The crossing runs, which repeat every
+row at six corners beyond the locked three, take about 5 minutes and are run
+by hand with `make crossings`.
 
 ## 4 Layout of the repository
 
@@ -113,6 +115,7 @@ CI (.ci/run) runs the second command.
 | cells/ | one SPICE subcircuit per block, and the divider's generator |
 | benches/ | one ngspice deck per bench, and the trim bench's Tcl command |
 | signoff/ | the locked corners and rows, the configuration and the pending list |
+| crossings/ | the configuration of the crossing runs |
 | scripts/ | set-up, test runner, trim procedure |
 | tests/ | own tests, their inputs in tests/cases/, planted faults in tests/faults/, known misses in tests/misses |
 | doc/ | design review and design failures |
