@@ -58,30 +58,32 @@ The top cell's ports are given in the following table.
 ## 2 Results
 
 The table below is spec/table.md of `signoff run signoff/cahoot_rail.toml`
-(signoff 1.6c) on a clean clone of commit ae69b96, run on 2026-12-25. Every
-figure comes from the transistor schematic. The rows written for the extracted
+(signoff 1.6c) on a clean clone of commit bcca10b, run on 2026-12-25, whose
+verdict was SIGNOFF OPEN. Every figure comes from the transistor schematic. The rows written for the extracted
 layout are held to the schematic until the blocks are drawn, and the model row
-waits for the model. Both stand in signoff/pending.
+waits for the model. Both stand in signoff/pending. The last row is the
+project's own, on the release of the start-up hold.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Loop phase margin, 0 to 10 mA, 50 to 200 pF, extracted layout | at least 45 | 47.891 | deg | ff_hot cload=200p iload=0 | 47.891 | 103.72 | met on the schematic |
-| PSRR at DC, 10 mA, extracted layout | at least 46 | 56.498 | dB | ss_cold cload=50p iload=10m | 56.498 | 65.458 | met on the schematic |
-| PSRR at 100 kHz, 10 mA, extracted layout | at least 20 | 21.097 | dB | ss_cold cload=200p iload=10m | 21.097 | 23.817 | met on the schematic |
-| PSRR at 100 kHz, 10 mA, stretch goal, extracted layout | at least 30 | 21.097 | dB | ss_cold cload=200p iload=10m | 21.097 | 23.817 | missed on the schematic (stretch) |
-| Undershoot on the 0.1 to 10 mA step, transistors | at most 300 | 220.24 | mV | ff_hot cload=200p | 178.04 | 220.24 | met on the schematic |
-| Settling within 12 mV of final after either edge, transistors | at most 5 | 2.1942 | us | ss_cold cload=50p | 1.5686 | 2.1942 | met on the schematic |
-| Undershoot on the 0.1 to 10 mA step, stretch goal, transistors | at most 150 | 220.24 | mV | ff_hot cload=200p | 178.04 | 220.24 | missed on the schematic (stretch) |
-| Output at 1.62 V and 10 mA below its value at 1.80 V and 1 mA, transistors | at most 12 | 0.93374 | mV | ss_cold | 0.93374 | 0.93374 | met on the schematic |
-| Output error from 1.20 V, -40 to 125 C, after trim at 27 C, transistors | at most 15 | 4.4185 | mV | tt sample 27 | 0.3414 | 4.4185 | met on the schematic |
-| Trim range left beyond the untrimmed error, transistors | at least 0 | 33.798 | mV | tt sample 7 | 33.798 | 59.91 | met on the schematic |
-| Output error from 1.20 V before trim, reported, transistors | no limit | 10.781 | mV | tt sample 1 | 0.0112 | 21.799 | measured on the schematic (stretch) |
-| Quiescent current at zero load, transistors | at most 80 | 61.31 | uA | tt | 61.31 | 61.31 | met on the schematic |
-| Untrimmed output, 0 and 10 mA, 1.62 and 1.98 V, typical corner, transistors | at least 1.188, at most 1.212 | 1.2013 | V | tt iload=0 vdd=1.62 | 1.1994 | 1.2013 | met on the schematic |
-| Untrimmed output within the trim range, 0 and 10 mA, 1.62 and 1.98 V, transistors | at least 1.144, at most 1.264 | 1.1993 | V | ff_hot iload=10m vdd=1.62 | 1.1993 | 1.205 | met on the schematic |
-| Start-up to within 1 % of final from the ramp's start, transistors | at most 30 | 12.68 | us | ss_cold cload=50p iload=10m | 10.027 | 12.68 | met on the schematic |
-| Highest output during start-up, transistors | at most 1.32 | 1.2303 | V | ff_hot cload=200p iload=0 | 1.1995 | 1.2303 | met on the schematic |
+| Loop phase margin, 0 to 10 mA, 50 to 200 pF, extracted layout | at least 45 | 47.342 | deg | ff_hot cload=200p iload=0 | 47.342 | 104.35 | met on the schematic |
+| PSRR at DC, 10 mA, extracted layout | at least 46 | 59.618 | dB | ss_cold cload=50p iload=10m | 59.618 | 67.342 | met on the schematic |
+| PSRR at 100 kHz, 10 mA, extracted layout | at least 20 | 21.918 | dB | ss_cold cload=200p iload=10m | 21.918 | 24.347 | met on the schematic |
+| PSRR at 100 kHz, 10 mA, stretch goal, extracted layout | at least 30 | 21.918 | dB | ss_cold cload=200p iload=10m | 21.918 | 24.347 | missed on the schematic (stretch) |
+| Undershoot on the 0.1 to 10 mA step, transistors | at most 300 | 221.33 | mV | ff_hot cload=200p | 174.92 | 221.33 | met on the schematic |
+| Settling within 12 mV of final after either edge, transistors | at most 5 | 2.1757 | us | ss_cold cload=50p | 1.5469 | 2.1757 | met on the schematic |
+| Undershoot on the 0.1 to 10 mA step, stretch goal, transistors | at most 150 | 221.33 | mV | ff_hot cload=200p | 174.92 | 221.33 | missed on the schematic (stretch) |
+| Output at 1.62 V and 10 mA below its value at 1.80 V and 1 mA, transistors | at most 12 | 0.65387 | mV | ss_cold | 0.65387 | 0.65387 | met on the schematic |
+| Output error from 1.20 V, -40 to 125 C, after trim at 27 C, transistors | at most 15 | 4.56 | mV | tt sample 22 | 0.5293 | 4.56 | met on the schematic |
+| Trim range left beyond the untrimmed error, transistors | at least 0 | 40.389 | mV | tt sample 5 | 40.389 | 59.869 | met on the schematic |
+| Output error from 1.20 V before trim, reported, transistors | no limit | 7.6785 | mV | tt sample 1 | 0.028 | 15.41 | measured on the schematic (stretch) |
+| Quiescent current at zero load, transistors | at most 80 | 61.311 | uA | tt | 61.311 | 61.311 | met on the schematic |
+| Untrimmed output, 0 and 10 mA, 1.62 and 1.98 V, typical corner, transistors | at least 1.188, at most 1.212 | 1.2013 | V | tt iload=0 vdd=1.62 | 1.1997 | 1.2013 | met on the schematic |
+| Untrimmed output within the trim range, 0 and 10 mA, 1.62 and 1.98 V, transistors | at least 1.144, at most 1.264 | 1.1995 | V | ff_hot iload=10m vdd=1.62 | 1.1995 | 1.205 | met on the schematic |
+| Start-up to within 1 % of final from the ramp's start, transistors | at most 30 | 12.6 | us | ss_cold cload=50p iload=10m | 10.018 | 12.6 | met on the schematic |
+| Highest output during start-up, transistors | at most 1.32 | 1.2308 | V | ff_hot cload=200p iload=0 | 1.1998 | 1.2308 | met on the schematic |
 | Model against transistors, PSRR at 100 kHz, 10 mA, extracted layout | at most 3 |  | dB |  |  |  | not measured |
+| VIN at the release of the start-up hold, 10 us ramp, transistors | at least 1.45, at most 1.6 | 1.5546 | V | ss_cold cload=50p iload=0 | 1.5429 | 1.5546 | met on the schematic |
 
 ## 3 Use
 
