@@ -99,7 +99,9 @@ sample that still stalled on the rppd string. Fresh operating points below
 for some samples. The trim bench therefore sets the code by alterparam and
 reset, keeps the sample's mismatch, and accepts a transient operating point
 whose VOUT lies between 1.0 V and 1.4 V. The other benches print no figure
-outside that window, so a regulator that never started fails its rows.
+outside that window, so a regulator that never started fails its rows. After
+the boost was doubled (section 11), the last CI run noted the transient
+fallback in some run of every deck bench, and that stays open.
 
 9 Load devices in triode at ff_hot and zero load
 ================================================
