@@ -101,7 +101,14 @@ reset, keeps the sample's mismatch, and accepts a transient operating point
 whose VOUT lies between 1.0 V and 1.4 V. The other benches print no figure
 outside that window, so a regulator that never started fails its rows. After
 the boost was doubled (section 11), the last CI run noted the transient
-fallback in some run of every deck bench, and that stays open.
+fallback in some run of every deck bench, and that stays open. Removing the
+boost device alone let the psrr deck's operating point converge at tt, so the
+boost is where Newton loses its way. Putting the three cap devices below the
+sense device instead of beside VIN also converged there, but it weakened the
+boost (19.2 dB at the ss, 125 C, 1.62 V crossing). With the copy widened to
+4 um and a fourth cap device the crossing reached 20.15 dB, yet one trim
+sample then failed even the transient fallback, so the committed circuit
+keeps the cap beside VIN.
 
 9 Load devices in triode at ff_hot and zero load
 ================================================
