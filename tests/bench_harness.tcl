@@ -60,25 +60,39 @@ proc benchrun::deck {bench circuit values conditions} {
 # Run
 # ---------------------------------------------------------------------------
 
-proc benchrun::run {bench circuit values {conditions {}}} {
+# Writes a deck under build/tests/NAME and returns ngspice's output
+proc benchrun::execute {name text} {
     variable root
     variable log
 
-    set conditions [dict merge $benchrun::conditions $conditions]
-    set folder [file join $root build tests bench_$bench]
+    set folder [file join $root build tests $name]
     file mkdir $folder
     set deck [file join $folder deck.sp]
     set file [open $deck w]
-    puts $file [deck $bench $circuit $values $conditions]
+    puts $file $text
     close $file
 
     set log ""
     if {[catch {exec env OMP_NUM_THREADS=1 ngspice -b $deck 2>@1} output]} {
         set log $output
-        error "ngspice failed on $bench: [string range $output end-300 end]"
+        error "ngspice failed on $name: [string range $output end-300 end]"
     }
     set log $output
-    parse $output
+    return $output
+}
+
+proc benchrun::run {bench circuit values {conditions {}}} {
+    set conditions [dict merge $benchrun::conditions $conditions]
+    parse [execute bench_$bench [deck $bench $circuit $values $conditions]]
+}
+
+# One case of a bench: the base values with overrides, on the bench's own
+# stand-in (tests/cases/standin_BENCH.sp) unless a circuit is given
+proc benchrun::case {bench base overrides {conditions {}} {circuit {}}} {
+    if {$circuit eq ""} {
+        set circuit [standin standin_$bench.sp]
+    }
+    run $bench $circuit [dict merge $base $overrides] $conditions
 }
 
 # Returns the first number after "name =" on each line as a dict, so a meas

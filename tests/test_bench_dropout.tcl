@@ -17,10 +17,7 @@ set ::base {
 }
 
 proc run_dropout {overrides {circuit {}}} {
-    if {$circuit eq ""} {
-        set circuit [benchrun::standin standin_dropout.sp]
-    }
-    benchrun::run dropout $circuit [dict merge $::base $overrides]
+    benchrun::case dropout $::base $overrides {} $circuit
 }
 
 proc check_points {figures low ref} {

@@ -11,10 +11,7 @@ set ::base {
 }
 
 proc run_iq {overrides {conditions {}} {circuit {}}} {
-    if {$circuit eq ""} {
-        set circuit [benchrun::standin standin_iq.sp]
-    }
-    benchrun::run iq $circuit [dict merge $::base $overrides] $conditions
+    benchrun::case iq $::base $overrides $conditions $circuit
 }
 
 # RQ, the bench's own 2 uA and 10 MOhm on IBIAS, and the square wave's mean

@@ -20,10 +20,7 @@ set ::base {
 }
 
 proc run_step {overrides {circuit {}}} {
-    if {$circuit eq ""} {
-        set circuit [benchrun::standin standin_loadstep.sp]
-    }
-    benchrun::run loadstep $circuit [dict merge $::base $overrides]
+    benchrun::case loadstep $::base $overrides {} $circuit
 }
 
 proc micro {value} {

@@ -13,10 +13,7 @@ set ::base {
 }
 
 proc run_psrr {overrides {circuit {}}} {
-    if {$circuit eq ""} {
-        set circuit [benchrun::standin standin_psrr.sp]
-    }
-    benchrun::run psrr $circuit [dict merge $::base $overrides]
+    benchrun::case psrr $::base $overrides {} $circuit
 }
 
 # -20 log10 |RDN (1 + sT) / (RDN (1 + sT) + RUP)|, T = RUP CUP

@@ -18,10 +18,7 @@ set ::base {
 }
 
 proc run_regulation {overrides {conditions {}} {circuit {}}} {
-    if {$circuit eq ""} {
-        set circuit [benchrun::standin standin_regulation.sp]
-    }
-    benchrun::run regulation $circuit [dict merge $::base $overrides] $conditions
+    benchrun::case regulation $::base $overrides $conditions $circuit
 }
 
 proc margin_mv {vsd temp} {

@@ -20,10 +20,7 @@ set ::base {
 }
 
 proc run_startup {overrides {conditions {}} {circuit {}}} {
-    if {$circuit eq ""} {
-        set circuit [benchrun::standin standin_startup.sp]
-    }
-    benchrun::run startup $circuit [dict merge $::base $overrides] $conditions
+    benchrun::case startup $::base $overrides $conditions $circuit
 }
 
 # The bench takes the last sample outside the band, up to one 5 ns step early

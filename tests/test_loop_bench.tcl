@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 set here [file dirname [info script]]
+source [file join $here bench_harness.tcl]
 set ::bench [file join $here .. benches loop.sp]
 set ::known [file join $here cases loop_known.sp]
 
@@ -100,25 +101,10 @@ proc run_deck {values {circuit {}}} {
     foreach {name value} $values {
         set circuit [string map [list "{$name}" $value] $circuit]
     }
-    set folder [file join [pwd] build tests loop_bench]
-    file mkdir $folder
-    set deck [file join $folder deck.sp]
-    set file [open $deck w]
-    puts $file "$circuit\n[control_block]\n.end"
-    close $file
-
-    # signoff voids a run on any ngspice error, and so does this harness
-    if {[catch {exec ngspice -b $deck 2>@1} output]
-            || [regexp -nocase -line {^\s*error} $output line]} {
-        error "ngspice failed: [string range $output 0 200]"
-    }
+    set parsed [benchrun::parse [benchrun::execute loop_bench "$circuit\n[control_block]\n.end"]]
     set figures {}
     foreach name {crossover_hz phase_margin_deg gain_margin_db} {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value]
-                || ![string is double -strict $value]} {
-            error "no $name in the ngspice output"
-        }
-        dict set figures $name $value
+        dict set figures $name [benchrun::figure $parsed $name]
     }
     return $figures
 }
