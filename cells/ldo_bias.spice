@@ -28,7 +28,7 @@ XMIB IBIAS IBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=1
 XMKU KICK VCP VIN VIN sg13_hv_pmos w=1u l=8u ng=1
 * half of XMNB, so KICK falls once the core reaches a fifth of its current
 XMKD KICK VBN VSS VSS sg13_hv_nmos w=1u l=4u ng=1
-* 3 uA to 60 uA at tt as VIN goes from 0.8 V to 1.8 V
+* while KICK is high, 3 uA to 60 uA at tt as VIN goes from 0.8 V to 1.8 V
 XMST VBP KICK VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 
 * ---- cascode bias -----------------------------------------------------------
