@@ -34,8 +34,8 @@ The findings of the plan review are given in the following table.
        at 100 kHz at every corner, because gm spreads 1.7 times over
        temperature and the pass Cgd adds to Cc.
      - high
-     - Constant-gm bias (K = 4, 26 kOhm rppd). Divider of 45 units, 26 uA
-       at tt. Cc 1.5 pF plus Cgd, Rz 20 kOhm, W 2.5 mm. The PSRR lever was
+     - Constant-gm bias (K = 4, 26 kOhm rppd). Divider of 45 units, 26.6 uA
+       at tt (DC run of the divider at ffbe671). Cc 1.5 pF plus Cgd, Rz 20 kOhm, W 2.5 mm. The PSRR lever was
        needed as well (a load-tracking tail boost, see finding 6).
      - loop at ss_cold and ff_hot, psrr at ff_hot, 10 mA
      - ss_cold, 200 pF and 50 pF: 56.1 and 71.2 degrees at 0.1 mA, 65.4 and
@@ -149,7 +149,8 @@ The ``hold_release`` row of signoff/cahoot_rail.toml keeps it.
      - high
      - The hold also waits for VIN to pass 1.50 V, sensed by an rppd divider
        against VREF with 45 mV of hysteresis. The comparator, divider and
-       kick add 2.2 uA at tt.
+       kick add 2.2 uA at tt (iq bench on the working tree that became
+       129268f).
      - startup at every corner (rows startup_peak and hold_release), and
        10 mismatch samples at ss_cold
      - With the replica alone the hold released at 1.24 V (ss_cold) and
@@ -185,10 +186,10 @@ the following table.
        of resistance built from 202 unit resistors. Each trim step is a
        group of 9 to 11 units in parallel, placed so that the error of each
        tap is carried into the next.
-     - A scratch DC run of the divider alone at every code, and the startup
-       runs at codes 0111 and 1000
+     - A scratch DC run of the divider alone at every code (``signoff sim``
+       at commit ffbe671), and the startup runs at codes 0111 and 1000
      - Every code within 0.6 mV of 1.200 V + 8 mV x k at tt. Start-up at
-       code 0111 settles at 1.256 V and at code 1000 at 1.136 V.
+       ss_cold peaks at 1.257 V with code 0111 and 1.137 V with code 1000.
    * - 2
      - The boost is fixed by the pass current while the constant-gm tail
        grows with temperature, so the boost's share falls when hot. At ss,

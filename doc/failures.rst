@@ -3,7 +3,8 @@ cahoot-rail: failures
 ======================
 
 Each design failure met while building the regulator is kept here with its
-cause and fix. Figures name the run that gave them.
+cause and fix. Figures name the run that gave them. A commit named with a run is the one
+whose cells were simulated, or the working tree that became it.
 
 1 Bias current four times too high
 ==================================
@@ -13,23 +14,24 @@ The first constant-gm reference used a 10 kOhm rppd resistor and gave about
 would have used most of the quiescent budget. In a beta multiplier the branch
 current goes as 1/R squared, so the resistor was lengthened to 100 um at 1 um
 width (about 26 kOhm), which brought the branch to 2.5 uA. Seen in scratch
-operating points at tt with a stub divider.
+operating points at tt with a stub divider, before the first commit.
 
 2 PSRR at 100 kHz below 20 dB at ss_cold
 ========================================
 
 With a fixed amplifier current the first cut gave 19.6 dB at 100 kHz and
 10 mA at ss_cold (21.6 dB at tt, 23.0 dB at ff_hot), in `signoff sim` of the
-psrr bench. At 100 kHz the amplifier must drive the Miller capacitance so that
+psrr bench at commit ffbe671. At 100 kHz the amplifier must drive the Miller capacitance so that
 GATE follows VIN, so the rejection goes as gm1 / (2 pi f (Cc + Cgd)), and at
 ss_cold the wcs rppd lowers gm while the wcs MIM raises Cc. Trading Cc or the
 pair's gm against phase margin was tried first: Cc of 1.25 pF with Rz of
 30 kOhm reached 21.2 dB but cut the margin to 41 degrees, and a pair twice as
-wide cut it to 37 degrees.
+wide cut it to 37 degrees. These two trials were scratch runs with a stub divider,
+before the first commit.
 
 The fix is the load-tracking boost held back in the plan. A 0.75 um copy of
 the pass device adds up to 3 uA to the tail at 10 mA and nothing at zero load,
-where the margin is tightest. The psrr bench then gave 21.2 dB at ss_cold,
+where the margin is tightest. The psrr bench at commit 47f2dad then gave 21.2 dB at ss_cold,
 22.8 dB at tt and 23.9 dB at ff_hot.
 
 3 Unlimited boost lost the operating point
@@ -39,13 +41,16 @@ The first boost device had no current limit. While ngspice searched for the
 operating point with GATE near 0 V it drew over 100 uA into the tail, which
 swamped both fold sinks and left the mirror load without current, and the
 operating point failed at tt ("timestep too small" in the transient
-fallback). In silicon the same state can appear during a load transient. Two
+fallback), in `signoff sim` of the psrr bench on the working tree that became
+commit 47f2dad. In silicon the same state can appear during a load transient. Two
 tail units in series now cap the boost at half the tail current.
 
 4 Phase margin thin at zero load with 200 pF
 ============================================
 
-With Cff at 15 pF and Rz at 20 kOhm the loop bench gave 46.8 degrees at tt,
+With Cff at 15 pF and Rz at 20 kOhm the loop bench gave 46.8 degrees at tt
+(`signoff sim` on the working tree that became commit 47f2dad, as were the
+sweeps below),
 0 mA and 200 pF, against the 50 degree design target. A sweep of Cff at
 8.4, 11.4, 15, 19.8 and 25 pF showed the worst case moving between 0 mA and
 0.1 mA with 200 pF, with its best at 11.4 pF. Rz at 24 kOhm then gave a
@@ -57,7 +62,9 @@ while 30 kOhm left only 51 degrees at 10 mA with a 13 MHz crossover.
 
 The first start-up device had its gate on the IBIAS diode (0.64 V) and its
 source on VBN. Once VBN reached 0.3 V its current fell to picoamps, and the
-reference would have taken milliseconds to start. The startup bench at tt and
+reference would have taken milliseconds to start. The startup bench (`signoff
+sim` on the working tree that became commit 129268f, as for sections 6 and 7) at
+tt and
 ss_cold showed the core off and VOUT below 25 mV at the end of the run. A
 KICK node now drives a device from VBP to VSS. KICK is pulled up by a quarter
 of the VCP diode current (0.25 uA) and pulled down by a mirror of VBN, so the
@@ -90,7 +97,8 @@ within 1e-8 of the set current above 1.0 V).
 8 Operating points converged only in the transient fallback
 ===========================================================
 
-In the trim bench, 6 of 30 mismatch samples lost the operating point at
+In the trim bench of the `signoff run` on a clean clone of d7e3301, 6 of 30
+mismatch samples lost the operating point at
 27 C. The bench's ideal 1 mA sink drew VOUT to -21 V while the hold was
 asserted during source stepping. The soft sink removed that state, and
 ``rshunt=1e12`` in the configuration let source stepping finish for the
@@ -113,11 +121,13 @@ keeps the cap beside VIN.
 9 Load devices in triode at ff_hot and zero load
 ================================================
 
-The regulation bench at ff_hot and 0 mA gave VIN - GATE of 0.291 V, the lower
+The regulation bench (`signoff sim` on the working tree that became commit
+129268f) at ff_hot and 0 mA gave VIN - GATE of 0.291 V, the lower
 PMOS load devices 45 mV short of 4 Ut, and an amplifier gain of 31 dB. The
 drain voltage of the lower devices is set by the VCP diode and not by GATE,
 so the VCP diode was narrowed from 2 um by 2 um to 1 um by 2 um. The lower
-devices now sit 32.6 mV above 4 Ut. The upper cascode takes the shortfall
+devices now sit 32.6 mV above 4 Ut (regulation bench at d7e3301, and the same
+in the crossing run at 7059a48). The upper cascode takes the shortfall
 instead, so the gain is still 32 dB and VOUT is 1.2050 V there, inside the
 vout_corners row. Only a higher pass source-gate voltage at zero load would
 remove the case, and the divider current and pass width are already at the
@@ -126,7 +136,8 @@ values the other rows allow.
 10 PSRR printed for a regulator that never started
 ==================================================
 
-The known-answer tests of the bench measurements showed that the psrr bench
+The known-answer tests of the bench measurements, written with commit ae69b96,
+showed that the psrr bench
 printed a rejection for any operating point, so an output stuck at 0.3 V
 still read 46 dB. The bench now prints no figure unless VOUT lies between
 1.0 V and 1.4 V, as the other benches do.
@@ -134,12 +145,14 @@ still read 46 dB. The bench now prints no figure unless VOUT lies between
 11 PSRR at 100 kHz below 20 dB at ss, 125 C and 1.62 V
 ======================================================
 
-The crossing runs (``signoff run crossings/crossings.toml``) gave 19.19 dB at
+The crossing runs (``signoff run crossings/crossings.toml`` on a clean clone of
+64f3bb2) gave 19.19 dB at
 100 kHz and 10 mA with ss transistors at 125 C and 1.62 V, against 20.9 dB at
 ss_cold. The boost was fixed at 3 uA by the pass current, while the
 constant-gm tail grows with temperature, so the boost's share was smallest
 there. The pass device is also close to triode at 1.62 V and 125 C, which
 raises its gate-drain capacitance. The attempts, each run by ``signoff sim``
+on the working tree over commit 729d15c
 of the psrr and loop benches at that crossing and at the locked corners,
 are given in the following table.
 
@@ -171,5 +184,6 @@ are given in the following table.
      - 20.02
      - zero-load margin 0.4 degree lower (47.1 at the crossing)
 
-The last row was kept. The crossing now meets its row by 0.02 dB on the
+The last row was kept as commit 7059a48, whose crossing run gave 20.02 dB.
+The crossing now meets its row by 0.02 dB on the
 schematic, and extraction will have to be checked there first.

@@ -7,7 +7,8 @@ output and no bleeder. A PMOS-input folded-cascode error amplifier drives a
 2.5 mm PMOS pass device, Miller-compensated by Cc with a series Rz. A
 feedforward capacitor Cff across the upper leg of the divider places a
 zero-pole pair at the zero-load crossover, which holds the phase margin with
-the divider's own 26 uA as the only load. A 4-bit tap selector trims the
+the divider's own current (26.6 uA at tt, from a DC run of the divider at
+commit ffbe671) as the only load. A 4-bit tap selector trims the
 output in 8 mV steps.
 
 Every block is a hand-written SPICE subcircuit with sg13_hv devices, rppd
@@ -107,8 +108,8 @@ configuration in signoff/, and end with an "N passed, N failed" line:
     sh scripts/setup.sh && make test
 
 CI (.ci/run) runs the second command. The crossing runs, which repeat every
-row at six corners beyond the locked three, take about 5 minutes and are run
-by hand with `make crossings`.
+row at six corners beyond the locked three, took 5 min 13 s on commit 7059a48
+and are run by hand with `make crossings`.
 
 ## 4 Layout of the repository
 
