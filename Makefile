@@ -39,10 +39,11 @@ build/model/%.osdi: model/%.va
 # Typical-corner benches
 # ---------------------------------------------------------------------------
 
+# Each [[bench]] of the configuration starts with its name line
 sim: build
 	@set -e; \
-	name=$$(tclsh scripts/config.tcl name $(CONFIG)); \
-	benches=$$(tclsh scripts/config.tcl benches $(CONFIG)); \
+	name=$$(basename $(CONFIG) .toml); \
+	benches=$$(sed -n '/^\[\[bench\]\]/{n;s/^name *= *"\([^"]*\)".*/\1/p;}' $(CONFIG)); \
 	if [ -z "$$benches" ]; then echo "sim: $(CONFIG) has no [[bench]]" >&2; exit 1; fi; \
 	status=0; \
 	for bench in $$benches; do \

@@ -62,5 +62,12 @@ meas ac gain_margin_hz when loop_deg=-180 fall=1
 meas ac gain_at_180_db find loop_db at=gain_margin_hz
 let gain_margin_db = -gain_at_180_db
 print gain_margin_db
+
+* ---- peak of |1/(1+T)| ------------------------------------------------------
+let sens_db = -db(1 + t)
+let sens_peak_db = vecmax(sens_db)
+let at_peak = sens_db ge (sens_peak_db - 1e-9)
+let sens_peak_hz = vecmax(real(frequency)*at_peak)
+print sens_peak_db sens_peak_hz
 .endc
 .end

@@ -2,16 +2,22 @@
 
 * ---- conditions -------------------------------------------------------------
 .param iload=0 cload=50p ramp=10u
+* chip bias and reference, and how long IBIAS arrives after the ramp's end
+* (0: IBIAS rises with VIN)
+.param ibias=2u vref=0.4 bias_delay=0
+.param bias_start={bias_delay > 0 ? ramp + bias_delay : 0}
+.param bias_rise={bias_delay > 0 ? 1u : ramp}
 * trim bits, all 0 (code 0000) unless a crossing run sets them
 .param trim3=0 trim2=0 trim1=0 trim0=0
+.csparam start_s={bias_start} vref_v={vref}
+.csparam code={trim2*4 + trim1*2 + trim0 - trim3*8}
 
 * ---- sources ----------------------------------------------------------------
-* VIN and the chip's bias current rise together over the same ramp
 VRAMP VRAMP 0 PWL(0 0 {ramp} {vdd})
 RSRC VRAMP VIN 0.1
-VREF0 VREF0 0 0.4
+VREF0 VREF0 0 {vref}
 RREF VREF0 VREF 20k
-IBIAS VIN IBIAS PWL(0 0 {ramp} 2u)
+IBIAS VIN IBIAS PWL(0 0 {bias_start} 0 {bias_start + bias_rise} {ibias})
 RBIAS VIN IBIAS 10Meg
 VT3 DRIVE3 0 {trim3*vlogic}
 VT2 DRIVE2 0 {trim2*vlogic}
@@ -30,7 +36,7 @@ RLOAD VOUT 0 {1.2/max(iload, 1.2e-9)}
 CLOAD VOUT 0 {cload}
 
 .options method=gear
-.tran 5n {ramp+50u}
+.tran 5n {bias_start + ramp + 50u}
 
 .control
 save v(VIN) v(VOUT) v(xdut.hold)
@@ -44,8 +50,14 @@ let final = v(VOUT)[last]
 * VOUT must first pass 1.0 V, so a regulator that never starts can't read as settled
 meas tran rise_s when v(VOUT)=1.0 rise=1
 let outside = (abs(v(VOUT) - final) gt 0.01*final) or (time lt rise_s)
-let settle_us = vecmax(time*outside)*1e6
+let settle_us = (vecmax(time*outside) - start_s)*1e6
 print settle_us
+
+* ---- final output against 3 x VREF -----------------------------------------
+* two's complement code, each step scales the output by 8 mV in 1.2 V
+let target = 3*vref_v*(1 + code*0.008/1.2)
+let vout_ratio = final/target
+print vout_ratio
 
 * ---- hold release -----------------------------------------------------------
 let mid = v(VIN)/2

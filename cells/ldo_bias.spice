@@ -19,13 +19,14 @@ XRS VIN SRC VSS rppd w=1u l=100u b=0
 XMNA VBP VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 XMNB VBN VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 
-* ---- start-up from IBIAS ----------------------------------------------------
+* ---- IBIAS diode and core start-up ------------------------------------------
 * IBIAS diode
 XMIB IBIAS IBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=1
-* XMST pulls VBP to VSS while VBN is low. It has a gate node of its own because
-* a kick from IBIAS into VBN falls to picoamps once VBN reaches 0.3 V.
-* a quarter of the VCP diode, 0.25 uA
-XMKU KICK VCP VIN VIN sg13_hv_pmos w=1u l=8u ng=1
+* XMST pulls VBP to VSS while KICK is high. The kick source is always on, so
+* the core starts with or without IBIAS and the IBIAS check below can see a
+* missing bias current.
+* always on, a few hundred nA, far below XMKD's sink once the core runs
+XMKU KICK VSS VIN VIN sg13_hv_pmos w=0.5u l=20u ng=1
 * half of XMNB, so KICK falls once the core reaches a fifth of its current
 XMKD KICK VBN VSS VSS sg13_hv_nmos w=1u l=4u ng=1
 * while KICK is high, 3 uA to 60 uA at tt as VIN goes from 0.8 V to 1.8 V
@@ -43,8 +44,17 @@ XMPP VCP VCP VIN VIN sg13_hv_pmos w=1u l=2u ng=1
 * tail and input replica at a quarter of the tail, input at VREF
 XMRT RS VBP VIN VIN sg13_hv_pmos w=10u l=1u ng=1
 XMRI RD VREF RS RS sg13_hv_pmos w=10u l=1u ng=1
-* sink of half the replica current, from IBIAS so it works while the core is off
-XMRS RD IBIAS VSS VSS sg13_hv_nmos w=6u l=1u ng=1
+* Half a core unit from VBN. Source and sink share the reference, so RD rises
+* once the replica tail carries half its current, at any IBIAS and corner.
+XMRS RD VBN VSS VSS sg13_hv_nmos w=1u l=4u ng=1
+
+* ---- IBIAS check ------------------------------------------------------------
+* A quarter of IBIAS against 1/16 of a core unit, so IBS rises once IBIAS
+* passes about 0.6 uA. The bench's 10 MOhm alone gives 0.1 uA to 0.2 uA.
+XMIQ IQ IBIAS VSS VSS sg13_hv_nmos w=2.5u l=1u ng=1
+XMIP IQ IQ VIN VIN sg13_hv_pmos w=2u l=2u ng=1
+XMIR IBS IQ VIN VIN sg13_hv_pmos w=2u l=2u ng=1
+XMIS IBS VBN VSS VSS sg13_hv_nmos w=0.5u l=16u ng=1
 
 * ---- VIN sense --------------------------------------------------------------
 * The replica alone releases before the tail can serve FB at 0.40 V, so the
@@ -96,13 +106,15 @@ XMOP OK OKB VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 XMON OK OKB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
 
 * ---- hold output ------------------------------------------------------------
-* NAND, HOLD high while the replica is starved or VIN is low
+* NAND, HOLD high while the replica is starved, IBIAS is missing or VIN is low
 * minimum pull-ups
 XMHP HOLD RD VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 XMHQ HOLD OK VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
-* series pull-down, twice the width of a lone inverter's
-XMHN HOLD RD HN VSS sg13_hv_nmos w=1u l=0.5u ng=1
-XMHM HN OK VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XMHR HOLD IBS VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
+* series pull-down, three times the width of a lone inverter's
+XMHN HOLD RD HN VSS sg13_hv_nmos w=1.5u l=0.5u ng=1
+XMHM HN OK HM VSS sg13_hv_nmos w=1.5u l=0.5u ng=1
+XMHI HM IBS VSS VSS sg13_hv_nmos w=1.5u l=0.5u ng=1
 
 * ---- estimated wire loads --------------------------------------------------
 * bias lines run to the amplifier and the divider's level shifters

@@ -4,11 +4,11 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
-source [file join scripts config.tcl]
 source [file join tests run.tcl]
 
 set passed 0
 set failed 0
+set open   0
 
 proc section {title} {
     puts ""
@@ -78,30 +78,13 @@ if {[catch {testrun::run tests} counts]} {
 
 section "Configurations"
 
-# A file that another one includes is part of a configuration, not one of its own
-set files    [lsort [glob -nocomplain -directory signoff *.toml]]
-set included {}
-set readable {}
-foreach path $files {
-    if {[catch {config::includes $path} includes]} {
-        fail "cannot read the includes of $path: $includes"
-        continue
-    }
-    lappend readable $path
-    foreach include $includes {
-        set matches [glob -nocomplain $include]
-        if {![llength $matches]} {
-            set matches [list $include]
-        }
-        foreach match $matches {
-            lappend included [file normalize $match]
-        }
-    }
-}
-
+# corners.toml and the *.limits.toml files are included by the others and are
+# not configurations of their own
+set files          [lsort [glob -nocomplain -directory signoff *.toml]]
 set configurations {}
-foreach path $readable {
-    if {[file normalize $path] ni $included} {
+foreach path $files {
+    set tail [file tail $path]
+    if {$tail ne "corners.toml" && ![string match *.limits.toml $tail]} {
         lappend configurations $path
     }
 }
@@ -109,10 +92,8 @@ foreach path $readable {
 foreach path $files {
     if {$path in $configurations} {
         puts "run       $path"
-    } elseif {$path in $readable} {
-        puts "included  $path"
     } else {
-        puts "unread    $path"
+        puts "included  $path"
     }
 }
 if {![llength $configurations]} {
@@ -142,9 +123,13 @@ foreach config $configurations {
     }
     lassign $result last status
 
-    if {$status eq "0" && [regexp {^SIGNOFF (PASS|OPEN)(\s|$)} $last]} {
+    if {$status eq "0" && [regexp {^SIGNOFF PASS(\s|$)} $last]} {
         set verdict "PASS  signoff $config: $last"
         incr passed
+    } elseif {$status eq "0" && [regexp {^SIGNOFF OPEN(\s|$)} $last]} {
+        # every failure stands in signoff/pending, which does not fail CI
+        set verdict "OPEN  signoff $config: $last"
+        incr open
     } else {
         if {$last eq ""} {
             set last "no output"
@@ -164,8 +149,8 @@ section "Summary"
 foreach verdict $verdicts {
     puts $verdict
 }
-if {$passed + $failed == 0} {
+if {$passed + $failed + $open == 0} {
     fail "no test ran"
 }
-puts "$passed passed, $failed failed"
+puts "$passed passed, $open open, $failed failed"
 exit [expr {$failed > 0}]

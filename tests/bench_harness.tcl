@@ -51,6 +51,22 @@ proc benchrun::deck {bench circuit values conditions} {
         error "$bench.sp names \$ROOT outside the top-cell include"
     }
 
+    # Other conditions override the bench's own parameters. They go last,
+    # before .end, as signoff places a row's conditions.
+    set extra {}
+    dict for {name value} $conditions {
+        if {$name ni {vdd vlogic temp}} {
+            lappend extra ".param $name=$value"
+        }
+    }
+    if {[llength $extra]} {
+        set end [string last "\n.end" $body]
+        if {$end < 0} {
+            error "$bench.sp has no .end line"
+        }
+        set body "[string range $body 0 $end][join $extra \n][string range $body $end end]"
+    }
+
     dict with conditions {}
     return [join [list "* $bench on a stand-in regulator" \
             ".param vdd=$vdd vlogic=$vlogic" ".temp $temp" $body] \n]

@@ -52,8 +52,8 @@ test rejection_follows_zero {
 # No regulation
 # ---------------------------------------------------------------------------
 
-# The bench measures at any operating point, so an output near 0.3 V still
-# gets rejection figures. This case is kept as a known miss of psrr.sp.
+# An output near 0.3 V does not regulate, so the bench prints no rejection
+# figure and the rows fail.
 test low_output_gives_no_figures {
     set figures [run_psrr {offset 0.3}]
     benchrun::absent $figures psrr_dc_db psrr_100k_db psrr_1meg_db
@@ -63,8 +63,8 @@ test low_output_gives_no_figures {
 # Broken input
 # ---------------------------------------------------------------------------
 
-# The bench now errors on db(0). A bench that checks the operating point
-# first prints no figure instead, and either way the rows fail.
+# With VOUT undriven the bench either stops at its operating-point check or
+# errors, and in both cases no figure is printed, so the rows fail.
 test undriven_output_gives_no_figures {
     set circuit [benchrun::standin standin_psrr.sp]
     regsub -line {^EOUT.*$} $circuit "" circuit

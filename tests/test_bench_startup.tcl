@@ -62,6 +62,34 @@ test release_follows_hold_not_time {
 }
 
 # ---------------------------------------------------------------------------
+# Bias and reference
+# ---------------------------------------------------------------------------
+
+test ratio_against_three_vref {
+    set figures [run_startup {}]
+    check::near [benchrun::figure $figures vout_ratio] 1.0 1e-4
+    # 1.26 V over 3 x 0.42 V, and 1.20 V over 3 x 0.38 V
+    set figures [run_startup {peak 1.30 final 1.26} {vref 0.42}]
+    check::near [benchrun::figure $figures vout_ratio] 1.0 1e-4
+    set figures [run_startup {} {vref 0.38}]
+    check::near [benchrun::figure $figures vout_ratio] [expr {1.2/1.14}] 1e-4
+}
+
+test ratio_follows_trim_code {
+    # code 0111 scales the target by 1 + 7 x 8 mV / 1.2 V, code 1000 by 1 - 8 x 8 mV / 1.2 V
+    set figures [run_startup {} {trim2 1 trim1 1 trim0 1}]
+    check::near [benchrun::figure $figures vout_ratio] [expr {1.2/1.256}] 1e-4
+    set figures [run_startup {} {trim3 1}]
+    check::near [benchrun::figure $figures vout_ratio] [expr {1.2/1.136}] 1e-4
+}
+
+test settle_timed_from_late_bias {
+    # IBIAS arrives at 10 us + 5 us, and the same waveform settles 15 us earlier
+    set figures [run_startup {start 18u cross 23u peak_time 27u settle_end 35u} {bias_delay 5u}]
+    check_settle $figures 18.4
+}
+
+# ---------------------------------------------------------------------------
 # No start
 # ---------------------------------------------------------------------------
 

@@ -77,7 +77,20 @@ proc expected {values} {
         }
     }
     set margin_db [expr {-20 * log10([magnitude [loop_gain $values $low]])}]
-    list $crossover [expr {180 + $phase}] $margin_db
+
+    # peak of |1/(1+T)| on the bench's own grid, 40 points a decade
+    set peak_db -1e9
+    set peak_hz 0
+    for {set i 0} {$i <= 320} {incr i} {
+        set frequency [expr {10.0 * pow(10, $i / 40.0)}]
+        lassign [loop_gain $values $frequency] re im
+        set db [expr {-20 * log10(hypot(1 + $re, $im))}]
+        if {$db > $peak_db} {
+            set peak_db $db
+            set peak_hz $frequency
+        }
+    }
+    list $crossover [expr {180 + $phase}] $margin_db $peak_db $peak_hz
 }
 
 # ---- deck from the bench's own control block --------------------------------
@@ -103,7 +116,7 @@ proc run_deck {values {circuit {}}} {
     }
     set parsed [benchrun::parse [benchrun::execute loop_bench "$circuit\n[control_block]\n.end"]]
     set figures {}
-    foreach name {crossover_hz phase_margin_deg gain_margin_db} {
+    foreach name {crossover_hz phase_margin_deg gain_margin_db sens_peak_db sens_peak_hz} {
         dict set figures $name [benchrun::figure $parsed $name]
     }
     return $figures
@@ -137,10 +150,12 @@ proc numeric {values} {
 
 proc compare {overrides} {
     set values [values $overrides]
-    lassign [expected [numeric $values]] crossover margin gain_margin
+    lassign [expected [numeric $values]] crossover margin gain_margin peak_db peak_hz
     set figures [run_deck $values]
     check::near [dict get $figures phase_margin_deg] $margin 0.5
     check::near [dict get $figures gain_margin_db] $gain_margin 0.3
+    check::near [dict get $figures sens_peak_db] $peak_db 0.1
+    check::near [expr {[dict get $figures sens_peak_hz] / $peak_hz}] 1.0 0.06
     check::near [expr {[dict get $figures crossover_hz] / $crossover}] 1.0 0.02
     return $margin
 }
@@ -158,6 +173,16 @@ test known_margin_low {
 test known_margin_high {
     set margin [compare {c2 2p}]
     check::near $margin 80.6 2
+}
+
+test sensitivity_peak_follows_margin {
+    # a 15 degree loop peaks near 1/(2 sin 7.5 deg), 11.7 dB, an 80 degree one near 1 dB
+    set low  [run_deck [values {gm1 80u}]]
+    set high [run_deck [values {c2 2p}]]
+    check::near [dict get $low sens_peak_db] 11.7 1.5
+    if {!([dict get $high sens_peak_db] < 2.0)} {
+        error "peak [dict get $high sens_peak_db] dB at 80 degrees of margin"
+    }
 }
 
 test margins_differ {

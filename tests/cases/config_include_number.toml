@@ -1,2 +1,0 @@
-# Reader case: an include that is not a string
-include = 3

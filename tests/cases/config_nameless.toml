@@ -1,3 +1,0 @@
-# Reader case: a bench without a name
-[[bench]]
-deck = "benches/loop.sp"

@@ -1,3 +1,0 @@
-# Reader case: an array that never closes
-include = ["signoff/rail.limits.toml",
-name = "rail"

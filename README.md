@@ -103,7 +103,9 @@ results table:
     sh scripts/setup.sh && make sim
 
 The tests run the own tests in tests/ and then `signoff run`, whole, on each
-configuration in signoff/, and end with an "N passed, N failed" line:
+configuration in signoff/ except the included corners.toml and *.limits.toml,
+and end with an "N passed, N open, N failed" line, where open counts a SIGNOFF
+OPEN verdict, whose failures all stand in signoff/pending:
 
     sh scripts/setup.sh && make test
 
