@@ -187,3 +187,68 @@ are given in the following table.
 The last row was kept as commit 7059a48, whose crossing run gave 20.02 dB.
 The crossing now meets its row by 0.02 dB on the
 schematic, and extraction will have to be checked there first.
+
+12 Boost degeneration for the operating point
+==============================================
+
+Design review case 13 asks for the cause of the transient fallback. A
+scratch deck of the psrr bench's operating point at 10 mA (the cells of
+e622ff0, with each corner's model sections swapped in by hand) failed
+dynamic gmin, true gmin and source stepping at tt, ss_cold and ff_hot and
+at 0 mA, 1 mA and 10 mA, except ff_hot at 0 mA. With the boost's copy
+device removed, all nine converged directly. Removing only the hold's GATE
+pull-up left gmin stepping failing, while source stepping then succeeded.
+The boost is therefore the cause, and the hold's pull-up is a second one
+that source stepping rides out.
+
+A resistor between the boost's cap devices and the copy's source was then
+tried, since it weakens the copy's gain wherever Newton strays to a low
+GATE. The table below gives PSRR at 100 kHz and 10 mA from the same scratch
+deck (AC run after the operating point), and whether Newton converged at
+all three corners at 10 mA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy and resistor
+     - tt (dB)
+     - ss_cold (dB)
+     - ff_hot (dB)
+     - Converged
+   * - 1.5 um, none (e622ff0)
+     - 23.44
+     - 21.91
+     - 24.34
+     - none
+   * - 1.5 um, 10 kOhm
+     - 23.05
+     - 21.53
+     - 24.02
+     - ss_cold only
+   * - 1.5 um, 20 kOhm
+     - 22.78
+     - 21.22
+     - 23.82
+     - all
+   * - 2 um, 20 kOhm
+     - 22.97
+     - 21.44
+     - 23.97
+     - ss_cold only
+   * - 3 um, 40 kOhm
+     - 22.74
+     - 21.17
+     - 23.80
+     - all
+   * - 1.5 um, 50 kOhm
+     - 22.32
+     - 20.66
+     - 23.47
+     - all
+
+Every variant that converged gave up at least 0.7 dB at ss_cold, and the
+ss, 125 C, 1.62 V crossing held its row by only 0.02 dB before. Newton
+converges only where the boost is weak enough to cost that much, so the
+boost stays as it was and operating_point stays in signoff/pending. This is
+the third recorded attempt, after the cap devices placed below the copy and
+the wider copy with a fourth cap device (section 8).
