@@ -9,15 +9,20 @@ GENERATORS := $(wildcard cells/*_gen.tcl)
 GENERATED  := $(GENERATORS:cells/%_gen.tcl=cells/%.spice)
 MODELS     := $(wildcard model/*.va)
 OSDI       := $(MODELS:model/%.va=build/model/%.osdi)
+LAYOUTS    := $(wildcard layout/*.tcl)
+GDS        := $(LAYOUTS:layout/%.tcl=build/gds/%.gds)
 
-.PHONY: build sim test crossings clean
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: build layout pictures sim test crossings clean
 .DELETE_ON_ERROR:
 
 # ---------------------------------------------------------------------------
 # Build
 # ---------------------------------------------------------------------------
 
-build: $(GENERATED) $(OSDI)
+build: $(GENERATED) $(OSDI) layout
 ifeq ($(GENERATORS),)
 	@echo "build: no cells/*_gen.tcl yet, so no cell is generated"
 endif
@@ -28,6 +33,25 @@ endif
 $(GENERATED): cells/%.spice: cells/%_gen.tcl
 	tclsh $<
 	@test -f $@ || { echo "$< did not write $@" >&2; exit 1; }
+
+# Magic draws each layout from the kit's generators, and EXTBlock, which it
+# leaves out, is then added over the rppd resistors. Magic exits with status
+# 0 after a Tcl error, so the old GDS is removed first and a run that writes
+# none fails.
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.tcl scripts/gds_extblock.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1
+	@test -f $@ || { echo "$< wrote no $@, see build/gds/$*.log" >&2; exit 1; }
+	$(PYTHON_EXE) scripts/gds_extblock.py $@
+
+# Layout pictures for the docs, made by hand and committed
+pictures: layout
+	@set -e; for gds in $(GDS); do \
+	    $(PYTHON_EXE) scripts/layout_png.py $$gds doc/$$(basename $$gds .gds)_layout.png; \
+	done
 
 # OpenVAF compiles for the host CPU by default, which is -march=native in
 # effect. Generic code is asked for, so the model loads on every machine.

@@ -139,13 +139,8 @@ foreach bit {3 2 1 0} {
     lappend lines "XMBP$bit NB$bit B$bit VIN VIN sg13_hv_pmos w=2u l=0.45u ng=1"
 }
 
-# ---- wire loads -------------------------------------------------------------
-
-lappend lines ""
-lappend lines "* ---- estimated wire loads --------------------------------------------------"
-lappend lines "XCW1 FB VSS cparasitic c=30f"
-lappend lines "XCW2 FFN VSS cparasitic c=20f"
-lappend lines "XCW3 VOUT VSS cparasitic c=50f"
+# No estimated wire loads, because the benches simulate the extracted layout
+# of layout/ldo_divider.tcl, and LVS would find no such capacitors in it.
 lappend lines ".ends ldo_divider"
 
 set file [open $output w]
