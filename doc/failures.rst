@@ -187,3 +187,34 @@ are given in the following table.
 The last row was kept as commit 7059a48, whose crossing run gave 20.02 dB.
 The crossing now meets its row by 0.02 dB on the
 schematic, and extraction will have to be checked there first.
+
+12 Divider resistors lost in LVS without EXTBlock
+=================================================
+
+Magic writes the rppd units with no EXTBlock (111/0). On a GDS straight from
+Magic, ``signoff run signoff/ldo_divider.toml --only drc,lvs,spec`` on the
+working tree before the layout's first commit passed DRC, but LVS reported
+"the resistor at (126.48,0) has no EXTBlock (111/0), so it is no device" and
+found no rppd, and every tap_error run ended in an ngspice error. The layout
+make step now runs ``scripts/gds_extblock.py``, which adds EXTBlock over each
+cell's pSD that touches PolyRes, as the kit's PCell draws it.
+
+13 First DRC of the divider
+===========================
+
+The first GDS of the divider gave two kinds of KLayout error in the same run.
+TGO.b was broken once, where the level shifters' thick-oxide region came
+within 0.235 um of the substrate ring's active, against 0.27 um. M2.c1 was
+broken eight times, by the via1 at the ends of the metal2 lines that cross
+the level shifters' gap, which had 0.005 um of metal2 on every side. The
+level shifters' rows moved 0.3 um down, and each of those via1 got a metal2
+pad 0.3 um long along y, because the output line 0.215 um to its right
+leaves no room along x.
+
+14 Magic ends a failed script with status 0
+===========================================
+
+A Tcl error stops a layout script before ``gds write``, yet magic still
+exits with status 0 (a planted error in a scratch copy of the script). The
+make rule removes the old GDS before Magic runs and fails when no new one is
+written.

@@ -1,0 +1,249 @@
+====================
+cahoot-rail: layout
+====================
+
+The trimmed feedback divider ldo_divider is the first drawn block. Its layout
+is built from source by ``layout/ldo_divider.tcl``, a Magic script that places
+the kit's own generators (rppd, sg13_hv_nmos and sg13_hv_pmos) and wires them
+on metal1 to metal3. ``make layout`` runs every script in layout/ and writes
+build/gds/CELL.gds. ``make build`` depends on it, so CI draws the block from
+source on every run. The other blocks are not drawn yet and are simulated
+from their schematics.
+
+.. image:: ldo_divider_layout.png
+   :alt: ldo_divider layout, 257 um by 48 um
+
+The picture is drawn by ``make pictures``, which runs
+``scripts/layout_png.py`` on the GDS of ``make layout``, on the commit that
+added this note.
+
+1 Floorplan
+===========
+
+The block measures 257 um by 48 um (12,263 um2 as LVS reports it). Its
+regions, from top to bottom, are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 58
+
+   * - Region
+     - Height
+     - Contents
+   * - resistor string
+     - 24.8 um
+     - two rows of 103 rppd units, 2 um by 7.5 um at a 2.48 um pitch, with
+       their metal1 straps and a substrate ring around them
+   * - mux band
+     - 7.55 um
+     - 30 switches of 5 um under the string, and the four level shifters
+       under its left end
+   * - channel
+     - 15.3 um
+     - 24 metal3 tracks at a 0.6 um pitch, one net each, and the TRIM pins
+       at the bottom edge
+
+The string is folded. The lower row, B, runs from VSS at its left end
+through the lower coarse leg and the first eight tap steps. The upper row, A,
+returns from the right end through the other seven steps and the upper
+coarse leg to VOUT, so both ends of the string are at the left.
+
+2 String and matching
+=====================
+
+Both rows are instances of one generator cell of 103 units, placed the same
+way up, so the two rows form one array with a dummy at each end of each row. The four
+dummies have both heads on VSS, so LVS drops them. Each node of the string is
+a metal1 strap 1.5 um wide over the heads that it joins. Odd nodes lie on
+the heads that face the other row and even nodes on the outer heads, so the
+straps alternate sides and a parallel group of n units sits between two
+straps n units long. The turn node joins the straps of the two rows across
+the 0.6 um gap between them at the right end.
+
+The main ratio, 0.40 V over 1.20 V at code 0000, is set by the lower leg
+against the whole string. A linear gradient of sheet resistance of g per um
+moves VOUT by (2/3) g d, where d is the distance between the
+resistance-weighted centres of the string below and above FFN. With both
+coarse legs at the left end, d is 31.0 um along the rows and 11.5 um across
+them. A fixed gradient is removed by the trim at 27 C like any other ratio
+error. Only a gradient that changes in use, such as the heat of the pass
+device, is left, so the pass device should sit above or below the block
+rather than beyond its ends.
+
+The tap groups are not interleaved. Each group sets only its own 8 mV step,
+and interleaving two groups would put metal2 jumps in series with the string
+where metal1 straps now join neighbouring heads. Random mismatch, which
+interleaving does not change, is set by the unit area.
+
+Wire resistance is not extracted (capacitance only). By hand, at the kit's
+110 mOhm per square for metal1, a tap strap adds at most 1.3 Ohm (a third of
+its end-to-end resistance, for current spread along it) to a step of 91 Ohm
+to 111 Ohm, and all straps together move VOUT by about -0.2 mV.
+
+3 Mux and level shifters
+========================
+
+Each first-level switch sits under a column that its tap's strap covers, so
+a metal2 line drops from the strap straight onto the switch's input. All
+other switch terminals, and the level shifters' B, NB and VBP, drop on metal2
+to their own track in the channel. The D, gate and S lines of a switch are
+0.2 um wide at a 0.415 um pitch, and each device has its gate contact at one
+end only, so that the other end stays clear for these lines.
+
+Each level shifter is a column of three NMOS above three PMOS in one n-well.
+The left strip of each device is its rail, so that the NMOS rails rise to the
+substrate ring and the PMOS rails fall to the n-tap, and the right strips
+carry LS, B and NB. The inverter gates join their NMOS and PMOS pads on
+metal1 across the gap between the rows, and LS and B cross to the next gate
+on metal2 in that gap.
+
+4 Ties and spacing
+==================
+
+The bottom side of the substrate ring around the string lies 0.9 um above
+the switch diffusions and 0.8 um above the level shifters' NMOS, and a second
+tie runs 1.35 um below the switches. Every N+ area outside a well therefore
+lies within 3.7 um of a substrate tie, against the 20 um of LU.b. The PMOS
+n-well holds its own VIN tie under the PMOS row.
+
+Metal1 wider than 0.3 um keeps at least 0.25 um from other metal1, and the
+straps and the ring keep 0.52 um or more. No metal2 or metal3 line is wider
+than 0.3 um, so the wide-line spacing of 0.24 um does not arise there.
+
+5 Ports
+=======
+
+Every port is labelled on metal in the top cell, as given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Port
+     - Layer
+     - Place
+   * - VIN
+     - metal1
+     - n-tap line under the level shifters
+   * - VSS
+     - metal1
+     - substrate ring
+   * - VOUT
+     - metal1
+     - strap at the top left, the upper end of the string
+   * - VBP
+     - metal3
+     - its channel track
+   * - TRIM3 to TRIM0
+     - metal2
+     - bottom edge, under the left end
+   * - FB
+     - metal3
+     - its channel track
+   * - FFN
+     - metal1
+     - outer strap of row B at the right, the tap of code 0000
+
+6 Build
+=======
+
+Magic leaves EXTBlock (111/0) out of the rppd units that it writes, and LVS
+then sees no resistor at all. ``make layout`` therefore runs
+``scripts/gds_extblock.py`` on each GDS after Magic, which adds EXTBlock over
+each cell's pSD that touches PolyRes, as the kit's PCell draws it. Magic
+returns status 0 after a Tcl error in a script, so the make rule removes the
+old GDS first and fails when no new one is written.
+
+7 Verification
+==============
+
+The results of ``signoff run signoff/ldo_divider.toml -j 2`` on the commit
+that added this note, whose verdict was SIGNOFF PASS, are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Check
+     - Result
+   * - drc
+     - no error in the kit's KLayout deck (density and antenna rules are
+       not run)
+   * - lvs
+     - 256 devices and 10 ports match, with the four dummies dropped
+   * - pex
+     - 980 fF of wiring capacitance and no resistance. FB has 8.0 fF, FFN
+       12.6 fF and VOUT 3.5 fF, where the schematic's estimates were 30 fF,
+       20 fF and 50 fF.
+   * - tap_error
+     - +0.46 mV at code 0000, +0.04 mV at 0111 and +0.47 mV at 1000, the same
+       at tt, ss_cold and ff_hot within 0.3 uV, against a limit of 2 mV
+       either way
+   * - faults
+     - the first mux pair's taps swapped in the layout script
+       (tests/faults/mux_tap_swap.patch) fail tap_error with 8.50 mV at code
+       1000, and the sign bit taken as unsigned in the schematic
+       (tests/faults/trim_sign_bit.patch) fails LVS
+
+The tap errors are those of the string's whole-unit construction, which the
+schematic has as well. The regulator benches run with the drawn divider
+attached to the other blocks' schematics. The results at tt of ``signoff
+sim signoff/cahoot_rail.toml`` for the loop, regulation and trim benches
+(the last with its 30 mismatch samples), with the same runs on the schematic
+divider and its estimated wire loads (commit 60e9aed) beside them, are given
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure at tt
+     - Drawn divider
+     - Schematic divider
+     - Limit
+   * - phase margin, worst (0 mA, 200 pF)
+     - 47.63 deg
+     - 47.94 deg
+     - at least 45 deg
+   * - phase margin, best (10 mA, 50 pF)
+     - 93.92 deg
+     - 91.70 deg
+     -
+   * - VOUT at 0 mA, 1.62 V
+     - 1.2013 V
+     - 1.2013 V
+     - 1.188 V to 1.212 V
+   * - VOUT at 10 mA, 1.62 V
+     - 1.1997 V
+     - 1.1997 V
+     - 1.188 V to 1.212 V
+   * - trimmed output error, worst sample
+     - 4.89 mV
+     - 4.56 mV
+     - at most 15 mV
+   * - trim range beyond the untrimmed error, least sample
+     - 41.8 mV
+     - 40.4 mV
+     - at least 0 mV
+   * - untrimmed output error, sigma
+     - 4.59 mV
+     - 5.22 mV
+     -
+
+Sample by sample, the untrimmed errors of the two trim runs follow each
+other (correlation 0.97) and differ by 0.2 mV to 3.0 mV. These are DC
+figures, on which the extracted capacitances have no bearing, and the cause
+of the difference was not traced further.
+
+8 Not done
+==========
+
+Wire resistance is not extracted, and the strap figures of section 2 are
+hand estimates. Only the loop, regulation and trim benches were run with
+the drawn divider, and only at tt. The other benches, corners, crossings and
+mismatch samples with the drawn divider wait for the whole signoff run. The
+own scripts for LU.b and the wide-line spacing are not part of this build,
+so the distances of section 4 are the ones that the layout script draws, not
+measured ones.

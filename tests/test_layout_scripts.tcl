@@ -1,0 +1,94 @@
+# ---------------------------------------------------------------------------
+# test_layout_scripts.tcl  EXTBlock step and layout picture
+# ---------------------------------------------------------------------------
+
+set ::root   [file normalize [file join [file dirname [info script]] ..]]
+set ::python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+set ::folder [file join $::root build tests layout_scripts]
+file mkdir $::folder
+
+# Writes a GDS whose cell "top" holds the given boxes: {layer datatype x1 y1 x2 y2} in um
+proc write_gds {name boxes} {
+    set path [file join $::folder $name.gds]
+    set lines [list "import klayout.db as db" "layout = db.Layout()" \
+        "layout.dbu = 0.001" "top = layout.create_cell('top')"]
+    foreach box $boxes {
+        lassign $box layer datatype x1 y1 x2 y2
+        lappend lines "top.shapes(layout.layer($layer, $datatype)).insert(db.DBox($x1, $y1, $x2, $y2))"
+    }
+    lappend lines "layout.write('$path')"
+    exec $::python -c [join $lines \n]
+    return $path
+}
+
+# Boxes of one layer after merging, as "x1 y1 x2 y2" in um
+proc read_boxes {path layer datatype} {
+    set lines [list "import klayout.db as db" "layout = db.Layout()" "layout.read('$path')" \
+        "index = layout.find_layer($layer, $datatype)" \
+        "region = db.Region() if index is None else db.Region(layout.top_cell().begin_shapes_rec(index))" \
+        "for box in region.merged().each(): print(box.to_dtype(layout.dbu).bbox())"]
+    set result {}
+    foreach line [split [exec $::python -c [join $lines \n]] \n] {
+        if {[regexp {^\((\S+),(\S+);(\S+),(\S+)\)$} $line -> x1 y1 x2 y2]} {
+            lappend result [list $x1 $y1 $x2 $y2]
+        }
+    }
+    return $result
+}
+
+proc extblock {path} {
+    exec $::python [file join $::root scripts gds_extblock.py] $path
+}
+
+# ---------------------------------------------------------------------------
+# EXTBlock
+# ---------------------------------------------------------------------------
+
+test extblock_over_resistor_only {
+    # a resistor's pSD and, 5 um away, a substrate tap's pSD
+    set path [write_gds resistor {
+        {128 0 0 0 2 7.5} {14 0 -0.2 -0.6 2.2 8.1} {14 0 7 0 8 1}
+    }]
+    extblock $path
+    check::equal [read_boxes $path 111 0] {{-0.2 -0.6 2.2 8.1}}
+}
+
+test extblock_without_implant_fails {
+    set path [write_gds bare {{128 0 0 0 2 7.5}}]
+    check::fails [list extblock $path]
+}
+
+test extblock_leaves_other_layouts {
+    set path [write_gds transistor {{1 0 0 0 2 1} {14 0 0 0 2 1}}]
+    extblock $path
+    check::equal [read_boxes $path 111 0] {}
+}
+
+test extblock_missing_file_fails {
+    check::fails [list extblock [file join $::folder none.gds]]
+}
+
+# ---------------------------------------------------------------------------
+# Picture
+# ---------------------------------------------------------------------------
+
+proc png_size {path} {
+    set file [open $path rb]
+    set header [read $file 24]
+    close $file
+    binary scan $header x16IuIu width height
+    return [list $width $height]
+}
+
+test picture_width_and_aspect {
+    set path [write_gds block {{8 0 0 0 100 20}}]
+    set png [file join $::folder block.png]
+    exec $::python [file join $::root scripts layout_png.py] $path $png 400
+    check::equal [png_size $png] {400 80}
+}
+
+test picture_of_empty_layout_fails {
+    set path [write_gds empty {}]
+    set png [file join $::folder empty.png]
+    check::fails [list exec $::python [file join $::root scripts layout_png.py] $path $png]
+}
