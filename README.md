@@ -96,6 +96,7 @@ The project needs these tools, which the machine provides:
 | ngspice 45 | every simulation |
 | IHP SG13G2 PDK in $PDK_ROOT | device models |
 | tclsh, make, patch | scripts, build and planted faults (installed by scripts/setup.sh) |
+| Python with the klayout module, named by $PYTHON_EXE | own layout rule script (doc/layout_rules.rst) |
 
 The main job runs every bench at the typical corner and prints each bench's
 results table:
@@ -119,6 +120,6 @@ and are run by hand with `make crossings`.
 | benches/ | one ngspice deck per bench, and the trim bench's Tcl command |
 | signoff/ | the locked corners and rows, the configuration and the pending list |
 | crossings/ | the configuration of the crossing runs |
-| scripts/ | set-up, test runner, trim procedure |
+| scripts/ | set-up, test runner, trim procedure, own layout rule script |
 | tests/ | own tests, their inputs in tests/cases/, planted faults in tests/faults/, known misses in tests/misses |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures, own layout rule script |
