@@ -99,7 +99,7 @@ The project needs these tools, which the machine provides:
 | IHP SG13G2 PDK in $PDK_ROOT | device models |
 | tclsh, make, patch | scripts, build and planted faults (installed by scripts/setup.sh) |
 | Magic 8.3 | layouts, from the kit's device generators |
-| KLayout's Python module, in $PYTHON_EXE | EXTBlock over the rppd resistors, layout pictures |
+| KLayout's Python module, in $PYTHON_EXE | EXTBlock over the rppd resistors, layout pictures, own layout rule script (doc/layout_rules.rst) |
 
 The main job runs every bench at the typical corner and prints each bench's
 results table:
@@ -127,6 +127,6 @@ and are run by hand with `make crossings`.
 | layout/ | one Magic Tcl script per drawn block, whose GDS goes to build/gds/ |
 | signoff/ | the locked corners and rows, the configurations and the pending list |
 | crossings/ | the configuration of the crossing runs |
-| scripts/ | set-up, test runner, trim procedure, EXTBlock step, layout picture |
+| scripts/ | set-up, test runner, trim procedure, EXTBlock step, layout picture, own layout rule script |
 | tests/ | own tests, their inputs in tests/cases/, planted faults in tests/faults/, known misses in tests/misses |
-| doc/ | design review, design failures and layout |
+| doc/ | design review, design failures, layout and own layout rule script |
