@@ -15,14 +15,14 @@ XM1 FOLDA INP TAIL TAIL sg13_hv_pmos w=20u l=1u ng=2
 XM2 FOLDB INN TAIL TAIL sg13_hv_pmos w=20u l=1u ng=2
 
 * ---- load-tracking boost ----------------------------------------------------
-* The sense device copies the pass device at 1/1670, about 6 uA at 10 mA.
-* Three tail units cap it at three quarters of the tail, which scales with
-* temperature as the tail does, so the sinks are never swamped while GATE
-* is low.
+* The copy of the pass device at 1/417 would carry 24 uA at 10 mA, so from
+* about 2 mA the boost sits at its cap of two tail units. The cap scales with
+* temperature as the tail does, so the boost adds the same gm at every
+* temperature. A boost fixed by the load current had too much gm cold, where
+* the gain margin is thinnest, and too little hot, where PSRR is.
 XMBL BOOST VBP VIN VIN sg13_hv_pmos w=10u l=1u ng=1
 XMBL2 BOOST VBP VIN VIN sg13_hv_pmos w=10u l=1u ng=1
-XMBL3 BOOST VBP VIN VIN sg13_hv_pmos w=10u l=1u ng=1
-XMB TAIL OUT BOOST VIN sg13_hv_pmos w=1.5u l=0.5u ng=1
+XMB TAIL OUT BOOST VIN sg13_hv_pmos w=6u l=0.5u ng=1
 
 * ---- fold sinks and NMOS cascodes -------------------------------------------
 * 12.5 uA sinks, five reference units each

@@ -284,3 +284,97 @@ written.
 
 15 Boost degeneration for the operating point
 =============================================
+16 Loop window on the schematic
+===============================
+
+Design review case 12 aims at 48 degrees of phase margin, 21 dB of PSRR at
+100 kHz and 10 mA, 10 dB of gain margin and a peak of 1/(1+T) of at most
+6 dB at every locked corner and crossing. The loop and psrr decks were run
+from a scratch script at the three corners and four crossings (ss at 125 C
+and 1.62 V, ss at -40 C and 1.98 V, ff at 125 C and 1.62 V, ff at -40 C and
+1.98 V), at 0 mA and 200 pF for phase margin, 10 mA and 50 pF for gain
+margin and 10 mA and 200 pF for PSRR, with the cells of e622ff0 and one
+change at a time. The table below gives the worst of each figure; all
+worst cases fell at ss, 125 C, 1.62 V (phase margin and PSRR) and at ss,
+-40 C, 1.98 V, 10 mA (gain margin and peak), unless a cell names another.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Phase margin (deg)
+     - PSRR (dB)
+     - Gain margin (dB)
+     - Peak (dB)
+   * - none (e622ff0)
+     - 47.09
+     - 20.02
+     - 9.35
+     - 5.45
+   * - Cc 1.4 pF
+     - 46.25
+     - 20.34
+     - 9.39
+     - 5.41
+   * - Cc 1.6 pF
+     - 47.86
+     - 19.73
+     - 9.32
+     - 5.49
+   * - Rz 16 kOhm
+     - 46.67
+     - 20.02
+     - 9.98
+     - 4.84
+   * - Rz 24 kOhm
+     - 47.50
+     - 20.02
+     - 8.94
+     - 5.91
+   * - Cff 10 pF
+     - 45.95 (ff, 125 C, 1.62 V)
+     - 19.95
+     - 9.46
+     - 5.38
+   * - Cff 13 pF
+     - 47.44 (ff, -40 C, 1.98 V)
+     - 20.11
+     - 9.25
+     - 5.52
+   * - boost copy 2 um
+     - 47.08
+     - 20.32
+     - 8.97
+     - 5.69
+   * - boost copy 3 um, cap of three units
+     - 47.08
+     - 20.69
+     - 8.66
+     - 5.89
+   * - boost copy 4 um, cap of three units
+     - 47.07
+     - 20.88
+     - 8.56
+     - 5.95
+   * - boost copy 3 um, cap of two units
+     - 47.08
+     - 20.12
+     - 9.88
+     - 5.13
+   * - boost copy 6 um, cap of two units
+     - 47.07
+     - 20.24
+     - 9.85
+     - 5.15
+
+The loop gain at 100 kHz and 10 mA was 21.5 dB at the hot crossing against
+23.6 dB at ss_cold. The boost current was fixed by the load while its gm
+goes as 1/T, so it gave the most gm cold, where the gain margin is thinnest,
+and the least hot, where PSRR is. PSRR at 100 kHz and the gain margin at
+10 mA pull against each other through every lever, and the phase margin at
+zero load trades against PSRR through Cc. A copy large enough to reach a cap
+of two tail units at 10 mA makes the boost scale with temperature as the
+tail does, and gave more of every figure at once. It was kept (the last
+row). The peak of 1/(1+T) stays within 6 dB, while phase margin (47.07
+degrees), PSRR at the hot crossing (20.24 dB) and gain margin (9.85 dB)
+remain short of their aims on the schematic.
