@@ -10,6 +10,7 @@ GENERATED  := $(GENERATORS:cells/%_gen.tcl=cells/%.spice)
 MODELS     := $(wildcard model/*.va)
 OSDI       := $(MODELS:model/%.va=build/model/%.osdi)
 LAYOUTS    := $(wildcard layout/*.tcl)
+LAYOUT_LIB := $(wildcard layout/lib/*.tcl)
 GDS        := $(LAYOUTS:layout/%.tcl=build/gds/%.gds)
 
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -37,10 +38,11 @@ $(GENERATED): cells/%.spice: cells/%_gen.tcl
 # Magic draws each layout from the kit's generators, and EXTBlock, which it
 # leaves out, is then added over the rppd resistors. Magic exits with status
 # 0 after a Tcl error, so the old GDS is removed first and a run that writes
-# none fails.
+# none fails. The capacitor scripts take their sizes from the schematic, so
+# every layout is redrawn when its schematic changes.
 layout: $(GDS)
 
-build/gds/%.gds: layout/%.tcl scripts/gds_extblock.py
+build/gds/%.gds: layout/%.tcl cells/%.spice $(LAYOUT_LIB) scripts/gds_extblock.py
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1

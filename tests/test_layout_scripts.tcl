@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_layout_scripts.tcl  EXTBlock step and layout picture
+# test_layout_scripts.tcl  EXTBlock step, schematic reader, layout picture
 # ---------------------------------------------------------------------------
 
 set ::root   [file normalize [file join [file dirname [info script]] ..]]
@@ -69,6 +69,58 @@ test extblock_missing_file_fails {
 }
 
 # ---------------------------------------------------------------------------
+# Sizes from the schematic
+# ---------------------------------------------------------------------------
+
+# The capacitor blocks' reader, without Magic, on one subcircuit of the case
+# file at a time
+source [file join $::root layout lib capacitors.tcl]
+
+proc read_units {subcircuit device} {
+    set file [open [file join $::root tests cases layout_units.spice]]
+    set text [read $file]
+    close $file
+    set start [string first ".subckt $subcircuit " $text]
+    set end   [string first ".ends $subcircuit" $text]
+    if {$start < 0 || $end < $start} {
+        error "no subcircuit $subcircuit in layout_units.spice"
+    }
+    set body [string range $text $start [expr {$end - 1}]]
+    set path [file join $::folder $subcircuit.spice]
+    set file [open $path w]
+    puts $file $body
+    close $file
+    schematic_devices $path $device
+}
+
+test reader_finds_units_and_nets {
+    set capacitors [read_units units cap_cmim]
+    check::equal [llength $capacitors] 2
+    check::equal [lindex $capacitors 0 1] {MID VOUT}
+    check::equal [common_size $capacitors {w l}] {15.8 15.8}
+    set resistor [lindex [read_units units rppd] 0]
+    check::equal [lindex $resistor 1] {GATE MID VSS}
+    check::equal [dict get [lindex $resistor 2] l] 38
+    check::equal [dict get [lindex $resistor 2] b] 0
+}
+
+test reader_refuses_unequal_units {
+    check::fails {common_size [read_units uneven cap_cmim] {w l}} "*unlike the other units*"
+}
+
+test reader_refuses_a_multiplier {
+    check::fails {read_units multiplied cap_cmim} "*has m=*"
+}
+
+test reader_refuses_a_garbled_size {
+    check::fails {read_units garbled cap_cmim} "*cannot read*"
+}
+
+test reader_refuses_a_missing_device {
+    check::fails {read_units uneven rppd} "*holds no rppd*"
+}
+
+# ---------------------------------------------------------------------------
 # Picture
 # ---------------------------------------------------------------------------
 
@@ -85,6 +137,15 @@ test picture_width_and_aspect {
     set png [file join $::folder block.png]
     exec $::python [file join $::root scripts layout_png.py] $path $png 400
     check::equal [png_size $png] {400 80}
+}
+
+test picture_of_a_tall_layout_is_bounded_by_height {
+    set path [write_gds tall {{8 0 0 0 50 100}}]
+    set png [file join $::folder tall.png]
+    exec $::python [file join $::root scripts layout_png.py] $path $png
+    check::equal [png_size $png] {200 400}
+    exec $::python [file join $::root scripts layout_png.py] $path $png 100 300
+    check::equal [png_size $png] {100 200}
 }
 
 test picture_of_empty_layout_fails {
