@@ -188,6 +188,39 @@ The last row was kept as commit 7059a48, whose crossing run gave 20.02 dB.
 The crossing now meets its row by 0.02 dB on the
 schematic, and extraction will have to be checked there first.
 
+12 Divider resistors lost in LVS without EXTBlock
+=================================================
+
+Magic writes the rppd units with no EXTBlock (111/0). On a GDS straight from
+Magic, ``signoff run signoff/ldo_divider.toml --only drc,lvs,spec`` on the
+working tree before the layout's first commit passed DRC, but LVS reported
+"the resistor at (126.48,0) has no EXTBlock (111/0), so it is no device" and
+found no rppd, and every tap_error run ended in an ngspice error. The layout
+make step now runs ``scripts/gds_extblock.py``, which adds EXTBlock over each
+cell's pSD that touches PolyRes, as the kit's PCell draws it.
+
+13 First DRC of the divider
+===========================
+
+The first GDS of the divider gave two kinds of KLayout error in the same run.
+TGO.b was broken once, where the level shifters' thick-oxide region came
+within 0.235 um of the substrate ring's active, against 0.27 um. M2.c1 was
+broken eight times, by the via1 at the ends of the metal2 lines that cross
+the level shifters' gap, which had 0.005 um of metal2 on every side. The
+level shifters' rows moved 0.3 um down, and each of those via1 got a metal2
+pad 0.3 um long along y, because the output line 0.215 um to its right
+leaves no room along x.
+
+14 Magic ends a failed script with status 0
+===========================================
+
+A Tcl error stops a layout script before ``gds write``, yet magic still
+exits with status 0 (a planted error in a scratch copy of the script). The
+make rule removes the old GDS before Magic runs and fails when no new one is
+written.
+
+15 Boost degeneration for the operating point
+=============================================
 
 Design review case 13 asks for the cause of the transient fallback. A
 scratch deck of the psrr bench's operating point at 10 mA (the cells of
@@ -250,37 +283,12 @@ converges only where the boost is weak enough to cost that much, so the
 boost stays as it was and operating_point stays in signoff/pending. This is
 the third recorded attempt, after the cap devices placed below the copy and
 the wider copy with a fourth cap device (section 8).
-=======
-12 Divider resistors lost in LVS without EXTBlock
-=================================================
 
-Magic writes the rppd units with no EXTBlock (111/0). On a GDS straight from
-Magic, ``signoff run signoff/ldo_divider.toml --only drc,lvs,spec`` on the
-working tree before the layout's first commit passed DRC, but LVS reported
-"the resistor at (126.48,0) has no EXTBlock (111/0), so it is no device" and
-found no rppd, and every tap_error run ended in an ngspice error. The layout
-make step now runs ``scripts/gds_extblock.py``, which adds EXTBlock over each
-cell's pSD that touches PolyRes, as the kit's PCell draws it.
+16 No value from the first Miller bench
+=======================================
 
-13 First DRC of the divider
-===========================
-
-The first GDS of the divider gave two kinds of KLayout error in the same run.
-TGO.b was broken once, where the level shifters' thick-oxide region came
-within 0.235 um of the substrate ring's active, against 0.27 um. M2.c1 was
-broken eight times, by the via1 at the ends of the metal2 lines that cross
-the level shifters' gap, which had 0.005 um of metal2 on every side. The
-level shifters' rows moved 0.3 um down, and each of those via1 got a metal2
-pad 0.3 um long along y, because the output line 0.215 um to its right
-leaves no room along x.
-
-14 Magic ends a failed script with status 0
-===========================================
-
-A Tcl error stops a layout script before ``gds write``, yet magic still
-exits with status 0 (a planted error in a scratch copy of the script). The
-make rule removes the old GDS before Magic runs and fails when no new one is
-written.
-
-15 Boost degeneration for the operating point
-=============================================
+The first ``signoff run signoff/ldo_miller.toml -j 2``, on the working tree
+before the compensation blocks' first commit, passed DRC and LVS but gave
+no value for either row. ngspice stopped at ``frequency[0]`` with "indexing
+a scalar", because an AC run of one point holds its frequency as a scalar.
+Both benches now take ``real(frequency)``.

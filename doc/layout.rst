@@ -7,8 +7,9 @@ is built from source by ``layout/ldo_divider.tcl``, a Magic script that places
 the kit's own generators (rppd, sg13_hv_nmos and sg13_hv_pmos) and wires them
 on metal1 to metal3. ``make layout`` runs every script in layout/ and writes
 build/gds/CELL.gds. ``make build`` depends on it, so CI draws the block from
-source on every run. The other blocks are not drawn yet and are simulated
-from their schematics.
+source on every run. The compensation blocks ldo_miller and ldo_feedforward
+are drawn in the same way (sections 8 to 10). ldo_bias and ldo_ea are not
+drawn yet and are simulated from their schematics.
 
 .. image:: ldo_divider_layout.png
    :alt: ldo_divider layout, 257 um by 48 um
@@ -153,7 +154,10 @@ then sees no resistor at all. ``make layout`` therefore runs
 ``scripts/gds_extblock.py`` on each GDS after Magic, which adds EXTBlock over
 each cell's pSD that touches PolyRes, as the kit's PCell draws it. Magic
 returns status 0 after a Tcl error in a script, so the make rule removes the
-old GDS first and fails when no new one is written.
+old GDS first and fails when no new one is written. The scripts of the
+compensation blocks read their device sizes from the schematic, so every
+GDS also depends on cells/CELL.spice and on the shared procedures in
+layout/lib/, and is redrawn when either changes.
 
 7 Verification
 ==============
@@ -237,13 +241,174 @@ other (correlation 0.97) and differ by 0.2 mV to 3.0 mV. These are DC
 figures, on which the extracted capacitances have no bearing, and the cause
 of the difference was not traced further.
 
-8 Not done
-==========
+8 Miller block
+==============
+
+ldo_miller holds Cc and Rz, from GATE to VOUT, and is drawn by
+``layout/ldo_miller.tcl``. The kit's Magic generator draws no MIM side
+above 30 um, so Cc is four cap_cmim units of 15.8 um, which have exactly the
+area of the 31.6 um square that they replace. The schematic lists the same
+four units. The units stand in a 2 by 2 array whose metal5 gaps are filled,
+so the bottom plates form one plate on VOUT, as architecture section 6
+asks. One TopMetal1 sheet covers all four top plates and the gaps between
+them.
+
+.. image:: ldo_miller_layout.png
+   :alt: ldo_miller layout, 39.6 um by 40.2 um
+
+Rz is one straight rppd of 0.5 um by 38 um with ``bar 0``, upright and
+2.2 um to the left of the bottom plate. Its lower head is GATE. Its upper
+head climbs to TopMetal1 through one cut of each via level, each 0.5 um to
+the right of the last. The cuts are staggered rather than stacked, so no
+stacking rule applies. A TopMetal1 bar joins the stack to the top plates
+along their upper edge. A substrate tie line 2.5 um to the left of Rz
+carries VSS and gives the body of Rz its third terminal. The block measures
+39.6 um by 40.2 um.
+
+The metal5 pad under the TopVia1 keeps 2.07 um from the bottom plate, and
+the via4 keeps more than 0.81 um from the MIM, which Magic's rule deck asks
+of a via4 beside a MIM bottom plate. The bottom plate is 34.6 um wide and
+sees no other metal5 within 0.6 um, and no metal1 line is wider than the
+0.6 um tie, which keeps 1.9 um from the GATE pad.
+
+The ports are labelled in the top cell as given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Port
+     - Layer
+     - Place
+   * - GATE
+     - metal1
+     - lower head of Rz
+   * - VOUT
+     - metal5
+     - bottom plate, along its lower edge
+   * - VSS
+     - metal1
+     - substrate tie line
+
+9 Feedforward capacitor
+=======================
+
+ldo_feedforward holds Cff, from FFN to VOUT, and is drawn by
+``layout/ldo_feedforward.tcl``. The 87 um square would break the 30 um
+limit of the generator and the 5625 um2 that the rules allow in one MIM
+(MIM.g), so Cff is nine cap_cmim units of 29 um in a 3 by 3 array, with
+exactly the area of the square, and the schematic lists the same nine
+units. The plates are joined as in ldo_miller, with the bottom plate on
+VOUT. The block measures 91.8 um square.
+
+.. image:: ldo_feedforward_layout.png
+   :alt: ldo_feedforward layout, 91.8 um square
+
+FFN is labelled on the TopMetal1 sheet at the centre of the array, and VOUT
+on metal5 along the lower edge of the bottom plate. The block holds no
+device in the substrate and has no VSS port. Its extracted netlist
+therefore has a substrate node of its own, which signoff ties to ground
+(70 fF from VOUT and 13 fF from FFN), and which is VSS in the regulator.
+
+10 Verification of the compensation blocks
+==========================================
+
+Each block has a bench that drives it at 1 MHz beside the kit's own devices
+at the schematic's sizes (``benches/miller.sp`` and
+``benches/feedforward.sp``). The current is taken at the VOUT end, so
+capacitance from GATE or FFN to the substrate does not enter. Rz is the real
+part of the impedance and Cc follows from its imaginary part, while
+capacitance from the node between Rz and Cc to the substrate appears as a
+small rise of Rz. ``tests/test_bench_miller.tcl`` and
+``tests/test_bench_feedforward.tcl`` check both benches on stand-ins of
+known value and check that their reference devices equal the schematic's.
+
+The results of ``signoff run signoff/ldo_miller.toml -j 2`` and ``signoff
+run signoff/ldo_feedforward.toml -j 2`` on the commit that added this note,
+whose verdicts were both SIGNOFF PASS, are given in the following table.
+The row figures are the worst of tt, ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Check
+     - ldo_miller
+     - ldo_feedforward
+   * - drc
+     - no error in the kit's KLayout deck
+     - no error in the kit's KLayout deck
+   * - lvs
+     - four cap_cmim and one rppd match, 1,593 um2
+     - nine cap_cmim match, 8,427 um2
+   * - pex
+     - 8.7 fF from the top plates to VOUT, 6.3 fF from them to VSS, 12.4 fF
+       from VOUT to VSS
+     - 33.8 fF from FFN to VOUT
+   * - rows
+     - Cc +0.64 % and Rz +0.46 % against the schematic, at most 2 % either
+       way. Cc is 1.517 pF and Rz 19.54 kOhm at tt.
+     - Cff +0.33 % against the schematic, at most 2 % either way. Cff is
+       11.43 pF at tt.
+   * - faults
+     - Rz drawn at half its length (tests/faults/rz_length_slip.patch)
+       fails miller_rz with -49.7 %
+     - Cff units of 9.2 um (tests/faults/cff_area_slip.patch) fail
+       feedforward_cff with -89.8 %
+
+The regulator benches simulate both blocks extracted, beside the drawn
+divider and the schematics of the other blocks. The results at tt of
+``signoff sim signoff/cahoot_rail.toml`` for the loop and psrr benches are
+given in the following table, beside the same runs with the schematic
+capacitors on the commit before the blocks were drawn (bc11acf).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure at tt
+     - Drawn capacitors
+     - Schematic capacitors
+     - Limit
+   * - phase margin, worst (0 mA, 200 pF)
+     - 47.73 deg
+     - 47.63 deg
+     - at least 45 deg
+   * - phase margin, best (10 mA, 50 pF)
+     - 94.10 deg
+     - 93.82 deg
+     -
+   * - gain margin, least (10 mA, 50 pF)
+     - 11.33 dB
+     - 11.33 dB
+     -
+   * - PSRR at 100 kHz, 10 mA, 200 pF
+     - 23.44 dB
+     - 23.47 dB
+     - at least 20 dB
+   * - PSRR at DC, 10 mA, 200 pF
+     - 64.99 dB
+     - 65.13 dB
+     - at least 46 dB
+
+The schematic of ldo_miller carried an estimated 10 fF from the node
+between Rz and Cc to VSS, which the drawn block replaces with the extracted
+figures above, so the loop moves by only a tenth of a degree.
+
+``signoff run signoff/cahoot_rail.toml --only faults -j 2``, on the working
+tree that became the commit adding the configurations, planted
+tests/faults/cff_area_slip.patch and redrew the block with ``make layout``.
+The slip failed phase_margin with 26.69 deg at tt, 0 mA and 200 pF. The
+clean copy of that run simulated every row at tt, ss_cold and ff_hot with
+the three drawn blocks, and every row was met. Its worst phase margin was
+47.17 deg at ff_hot, 0 mA and 200 pF, and its worst PSRR at 100 kHz was
+21.92 dB at ss_cold, 10 mA and 200 pF.
+
+11 Not done
+===========
 
 Wire resistance is not extracted, and the strap figures of section 2 are
-hand estimates. Only the loop, regulation and trim benches were run with
-the drawn divider, and only at tt. The other benches, corners, crossings and
-mismatch samples with the drawn divider wait for the whole signoff run. The
+hand estimates. The crossings have not been run with the drawn blocks. The
 own scripts for LU.b and the wide-line spacing are not part of this build,
-so the distances of section 4 are the ones that the layout script draws, not
-measured ones.
+so the distances of sections 4 and 8 are the ones that the layout scripts
+draw, not measured ones.
