@@ -16,8 +16,11 @@ XMPB4 VBN VBP SRC VIN sg13_hv_pmos w=10u l=1u ng=1
 XRS VIN SRC VSS rppd w=1u l=100u b=0
 
 * NMOS mirror, same length as the fold sinks
-XMNA VBP VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
-XMNB VBN VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+* each device in two halves, drawn A B B A between dummies
+XMNA1 VBP VBN VSS VSS sg13_hv_nmos w=1u l=4u ng=1
+XMNA2 VBP VBN VSS VSS sg13_hv_nmos w=1u l=4u ng=1
+XMNB1 VBN VBN VSS VSS sg13_hv_nmos w=1u l=4u ng=1
+XMNB2 VBN VBN VSS VSS sg13_hv_nmos w=1u l=4u ng=1
 
 * ---- IBIAS diode and core start-up ------------------------------------------
 * IBIAS diode
@@ -86,11 +89,16 @@ XMHY HYST OKB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XMCT CT VBP VIN VIN sg13_hv_pmos w=4u l=1u ng=1
 * pair in weak inversion, bulks at CT for headroom at ss_cold
 * 16 um2 each, about 3 mV of offset at one sigma with the mirror
-XMCA CA TAP CT CT sg13_hv_pmos w=8u l=2u ng=1
-XMCB CMP VREF CT CT sg13_hv_pmos w=8u l=2u ng=1
-* mirror load, 16 um2 each for the same offset
-XMCM CA CA VSS VSS sg13_hv_nmos w=4u l=4u ng=1
-XMCN CMP CA VSS VSS sg13_hv_nmos w=4u l=4u ng=1
+* each device in two halves, drawn A B B A between dummies
+XMCA1 CA TAP CT CT sg13_hv_pmos w=4u l=2u ng=1
+XMCA2 CA TAP CT CT sg13_hv_pmos w=4u l=2u ng=1
+XMCB1 CMP VREF CT CT sg13_hv_pmos w=4u l=2u ng=1
+XMCB2 CMP VREF CT CT sg13_hv_pmos w=4u l=2u ng=1
+* mirror load, 16 um2 each for the same offset, also in halves
+XMCM1 CA CA VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XMCM2 CA CA VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XMCN1 CMP CA VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XMCN2 CMP CA VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 * 12 nA from IBIAS, holds CMP low while the tail is off
 XMCS CMP IBIAS VSS VSS sg13_hv_nmos w=0.5u l=8u ng=1
 * CMP rises only to CT, so a plain inverter would conduct at ff_hot.
@@ -115,12 +123,4 @@ XMHR HOLD IBS VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 XMHN HOLD RD HN VSS sg13_hv_nmos w=1.5u l=0.5u ng=1
 XMHM HN OK HM VSS sg13_hv_nmos w=1.5u l=0.5u ng=1
 XMHI HM IBS VSS VSS sg13_hv_nmos w=1.5u l=0.5u ng=1
-
-* ---- estimated wire loads --------------------------------------------------
-* bias lines run to the amplifier and the divider's level shifters
-XCW1 VBP VSS cparasitic c=50f
-XCW2 VBN VSS cparasitic c=30f
-XCW3 VCN VSS cparasitic c=30f
-XCW4 VCP VSS cparasitic c=30f
-XCW5 HOLD VSS cparasitic c=20f
 .ends ldo_bias
