@@ -12,10 +12,10 @@ commit ffbe671) as the only load. A 4-bit tap selector trims the
 output in 8 mV steps.
 
 Every block is a hand-written SPICE subcircuit with sg13_hv devices, rppd
-resistors and cap_cmim capacitors, simulated in ngspice. The divider is
-drawn from the kit's device generators by a Magic script, and the regulator
-benches simulate its extracted layout (doc/layout.rst). The other blocks are
-not drawn yet.
+resistors and cap_cmim capacitors, simulated in ngspice. The divider and
+the bias block are drawn from the kit's device generators by Magic scripts,
+and the regulator benches simulate their extracted layouts (doc/layout.rst).
+The other blocks are not drawn yet.
 
 ## 1 Block diagram
 
@@ -40,7 +40,7 @@ The cells are listed in the following table.
 | Cell | File | Contents |
 |---|---|---|
 | cahoot_rail | cells/cahoot_rail.spice | top level, wiring only |
-| ldo_bias | cells/ldo_bias.spice | constant-gm reference, start-up kick, cascode bias, start-up hold with a VIN comparator |
+| ldo_bias | cells/ldo_bias.spice | constant-gm reference, start-up kick, cascode bias, start-up hold with a VIN comparator (drawn by layout/ldo_bias.tcl) |
 | ldo_ea | cells/ldo_ea.spice | folded-cascode amplifier, load-tracking tail boost, GATE pull-up for start-up |
 | ldo_pass | cells/ldo_pass.spice | 2.5 mm by 0.5 um PMOS pass device with its gate wire load |
 | ldo_miller | cells/ldo_miller.spice | Cc of 1.5 pF with Rz of 20 kOhm |
