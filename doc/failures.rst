@@ -188,6 +188,39 @@ The last row was kept as commit 7059a48, whose crossing run gave 20.02 dB.
 The crossing now meets its row by 0.02 dB on the
 schematic, and extraction will have to be checked there first.
 
+12 Divider resistors lost in LVS without EXTBlock
+=================================================
+
+Magic writes the rppd units with no EXTBlock (111/0). On a GDS straight from
+Magic, ``signoff run signoff/ldo_divider.toml --only drc,lvs,spec`` on the
+working tree before the layout's first commit passed DRC, but LVS reported
+"the resistor at (126.48,0) has no EXTBlock (111/0), so it is no device" and
+found no rppd, and every tap_error run ended in an ngspice error. The layout
+make step now runs ``scripts/gds_extblock.py``, which adds EXTBlock over each
+cell's pSD that touches PolyRes, as the kit's PCell draws it.
+
+13 First DRC of the divider
+===========================
+
+The first GDS of the divider gave two kinds of KLayout error in the same run.
+TGO.b was broken once, where the level shifters' thick-oxide region came
+within 0.235 um of the substrate ring's active, against 0.27 um. M2.c1 was
+broken eight times, by the via1 at the ends of the metal2 lines that cross
+the level shifters' gap, which had 0.005 um of metal2 on every side. The
+level shifters' rows moved 0.3 um down, and each of those via1 got a metal2
+pad 0.3 um long along y, because the output line 0.215 um to its right
+leaves no room along x.
+
+14 Magic ends a failed script with status 0
+===========================================
+
+A Tcl error stops a layout script before ``gds write``, yet magic still
+exits with status 0 (a planted error in a scratch copy of the script). The
+make rule removes the old GDS before Magic runs and fails when no new one is
+written.
+
+15 Boost degeneration for the operating point
+=============================================
 
 Design review case 13 asks for the cause of the transient fallback. A
 scratch deck of the psrr bench's operating point at 10 mA (the cells of
@@ -250,37 +283,67 @@ converges only where the boost is weak enough to cost that much, so the
 boost stays as it was and operating_point stays in signoff/pending. This is
 the third recorded attempt, after the cap devices placed below the copy and
 the wider copy with a fourth cap device (section 8).
-=======
-12 Divider resistors lost in LVS without EXTBlock
-=================================================
 
-Magic writes the rppd units with no EXTBlock (111/0). On a GDS straight from
-Magic, ``signoff run signoff/ldo_divider.toml --only drc,lvs,spec`` on the
-working tree before the layout's first commit passed DRC, but LVS reported
-"the resistor at (126.48,0) has no EXTBlock (111/0), so it is no device" and
-found no rppd, and every tap_error run ended in an ngspice error. The layout
-make step now runs ``scripts/gds_extblock.py``, which adds EXTBlock over each
-cell's pSD that touches PolyRes, as the kit's PCell draws it.
+16 Hold release delayed by the comparator's wiring
+==================================================
 
-13 First DRC of the divider
-===========================
+The first layout of ldo_bias placed the comparator pair in its n-well near
+the middle of the row and its NMOS load 70 um away, and gave CMP and CA
+neighbouring channel tracks over that length. ``signoff sim
+signoff/cahoot_rail.toml startup --corner tt`` on the working tree over
+commit b278be6 then released the hold at VIN of 1.5964 V on the 10 us ramp,
+4 mV under the row's 1.60 V, where the bias schematic gives 1.5503 V. The
+block alone on a DC sweep released at 1.5016 V either way, so the delay was
+dynamic. Scratch copies of that bench's deck at tt, 50 pF and 0 mA, with
+wiring capacitors of the extracted bias removed by hand, gave the releases
+in the following table.
 
-The first GDS of the divider gave two kinds of KLayout error in the same run.
-TGO.b was broken once, where the level shifters' thick-oxide region came
-within 0.235 um of the substrate ring's active, against 0.27 um. M2.c1 was
-broken eight times, by the via1 at the ends of the metal2 lines that cross
-the level shifters' gap, which had 0.005 um of metal2 on every side. The
-level shifters' rows moved 0.3 um down, and each of those via1 got a metal2
-pad 0.3 um long along y, because the output line 0.215 um to its right
-leaves no room along x.
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
 
-14 Magic ends a failed script with status 0
-===========================================
+   * - Wiring of the extracted bias
+     - Release (V)
+   * - all of it
+     - 1.5964
+   * - none
+     - 1.5449
+   * - all but that on CMP
+     - 1.5501
+   * - all but that on CA
+     - 1.5609
+   * - all but that on OKB
+     - 1.5876
+   * - all but that on CT
+     - 1.5957
 
-A Tcl error stops a layout script before ``gds write``, yet magic still
-exits with status 0 (a planted error in a scratch copy of the script). The
-make rule removes the old GDS before Magic runs and fails when no new one is
-written.
+CMP, the output of the weak-inversion comparator, had 34 fF of wiring, 20 fF
+of it to CA. That capacitance spans the load's output device as a Miller
+capacitance, and the comparator's current charges CMP slowly once the tap
+has passed VREF. The comparator's load, XMCS and XMKN were moved next to
+the pair, and the logic's PMOS into a second n-well at VIN beside them.
+CMP was then put on the top track, with only tracks that end before it
+beside CMP, CA, OKB and OK. The steps are given in the following table.
 
-15 Boost degeneration for the operating point
-=============================================
+.. list-table::
+   :header-rows: 1
+   :widths: 52 18 30
+
+   * - Layout
+     - CMP wiring
+     - Release at tt (V)
+   * - first
+     - 34.2 fF
+     - 1.5964, signoff sim
+   * - comparator and logic moved, CMP between two bias tracks
+     - 14.4 fF
+     - 1.5702, scratch deck
+   * - CMP on the top track
+     - 6.8 fF
+     - 1.5608, signoff sim
+   * - schematic
+     -
+     - 1.5503, signoff sim
+
+The drawn bias now releases at 1.5653 V at ss_cold and 1.5518 V at ff_hot
+(``signoff sim`` without samples on the same working tree).

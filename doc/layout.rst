@@ -7,8 +7,9 @@ is built from source by ``layout/ldo_divider.tcl``, a Magic script that places
 the kit's own generators (rppd, sg13_hv_nmos and sg13_hv_pmos) and wires them
 on metal1 to metal3. ``make layout`` runs every script in layout/ and writes
 build/gds/CELL.gds. ``make build`` depends on it, so CI draws the block from
-source on every run. The other blocks are not drawn yet and are simulated
-from their schematics.
+source on every run. The bias block ldo_bias is drawn in the same way
+(section 9). ldo_ea, ldo_miller and ldo_feedforward are not drawn yet and
+are simulated from their schematics.
 
 .. image:: ldo_divider_layout.png
    :alt: ldo_divider layout, 257 um by 48 um
@@ -247,3 +248,298 @@ mismatch samples with the drawn divider wait for the whole signoff run. The
 own scripts for LU.b and the wide-line spacing are not part of this build,
 so the distances of section 4 are the ones that the layout script draws, not
 measured ones.
+
+9 Bias block
+============
+
+The bias block ldo_bias is drawn by ``layout/ldo_bias.tcl`` from the same
+generators as the divider and wired on metal1 to metal3. The regulator
+benches simulate its extracted layout in place of its schematic, and its
+estimated wire loads were removed from cells/ldo_bias.spice.
+
+.. image:: ldo_bias_layout.png
+   :alt: ldo_bias layout, 257 um by 49 um
+
+The picture was drawn by ``scripts/layout_png.py`` on the GDS of ``make
+layout``, on the commit that added this section.
+
+9.1 Floorplan
+-------------
+
+The block measures 256.6 um by 48.7 um (12,491 um2 as LVS reports it),
+inside a substrate ring. Its regions, from top to bottom, are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 62
+
+   * - Region
+     - Height
+     - Contents
+   * - device row
+     - 12.2 um
+     - every MOS in one row with its gate contact at the bottom, and a tie
+       rail along the top of each n-well
+   * - channel
+     - 14.4 um
+     - 24 metal3 tracks at a 0.6 um pitch, one net each
+   * - resistor row
+     - 1.4 um
+     - XRS (1 um by 100 um) above the left end of the string and XRVH
+       (0.5 um by 48 um) above its right end
+   * - sense string
+     - 16.7 um
+     - 17 rppd units of 0.5 um by 250 um, lying along the block
+
+The device row is split into five regions, given from left to right in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Region
+     - Width
+     - Devices
+   * - n-well at VIN
+     - 47.9 um
+     - core PMOS mirror, XMRT, XMPC, XMPP, XMKU
+   * - n-well at RS
+     - 4.1 um
+     - XMRI
+   * - substrate
+     - 128.7 um
+     - NMOS mirror, XMKD, XMST, XMRS, XMNC, XMIB, XMNP, XMIQ, XMIS, the
+       NAND's pull-down, XMHY, XMON, XMKN, XMCS, comparator load
+   * - n-well at CT
+     - 22.0 um
+     - comparator pair
+   * - n-well at VIN
+     - 29.7 um
+     - XMCT, XMKP, XMOP, the NAND's pull-ups, XMIP, XMIR
+
+Each device has its drain on the left strip and its source on the right.
+A strip on its region's own net (VIN, RS, CT or VSS) rises on metal1 to the
+tie rail of its n-well, or to the top side of the ring in the substrate.
+Every other terminal drops on metal2 to its net's track, and each rail
+drops once to its own track. The resistors are turned so that their length
+runs along the block, and their heads rise on metal2 to the tracks from
+below. The script stops with an error if two metal2 lines of different nets
+would come closer than the metal2 spacing.
+
+9.2 Matching
+------------
+
+The matched groups are given in the following table. D is a dummy, which
+has its gate shorted to both strips on metal1 and every terminal on the
+region's net, so LVS drops it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 36 38
+
+   * - Group
+     - Devices
+     - Order
+   * - core PMOS mirror
+     - XMPA against XMPB1 to XMPB4, 10 um by 1 um each
+     - D B B A B B D
+   * - NMOS mirror
+     - XMNA1, XMNA2, XMNB1, XMNB2, 1 um by 4 um each
+     - D A B B A D
+   * - comparator pair
+     - XMCA1, XMCA2, XMCB1, XMCB2, 4 um by 2 um each
+     - D A B B A D, in its own n-well at CT
+   * - comparator load
+     - XMCM1, XMCM2, XMCN1, XMCN2, 2 um by 4 um each
+     - D M N N M D
+   * - VIN sense string
+     - XRV1 to XRV15
+     - one generator array of 17 units with a dummy at each end
+
+Each device of the NMOS mirror, the comparator pair and its load is split
+in the schematic into two halves of half its width at the same length, so
+that its total W and its L are unchanged. Every device in the row has the same orientation, and every unit
+of the string is one instance of one generator cell.
+
+Unit k of the string lies in row 16 - k, counted from the top. The nodes
+between units alternate between the two ends, so VIN enters unit 1 at the
+bottom left, TAP is the strap after unit 11 at the right end (4/15 of VIN),
+and HYST leaves unit 15 at the top right beside XRVH. The two dummies have
+both heads on the ring.
+
+9.3 Channel
+-----------
+
+CMP, the output of the weak-inversion VIN comparator, is the node that sets
+how far the hold's release lags the VIN threshold on a ramp. It takes the
+top track, and CMP, CA, OKB and OK each lie beside tracks that end before
+their own begin, so that they face no other track over their length. The
+comparator's load, XMCS and XMKN sit at the right end of the substrate next
+to the comparator pair, which keeps CMP at 6.8 fF of wiring. The first
+layout put CMP beside CA across the whole block (cahoot-rail: failures,
+section 16).
+
+9.4 Ties and spacing
+--------------------
+
+The top side of the ring is the substrate rail of the row, and every N+
+area outside a well lies within 12.3 um of it, against the 20 um of LU.b.
+Each n-well has a tie rail on its own net along its top. The metal1 lines
+wider than 0.3 um are the ring, the tie rails, the 0.48 um straps and heads
+of the resistors and the dummies' gate shorts. No metal2 or metal3 line is
+wider than 0.3 um. The project's rule script measured both rules on the
+GDS (section 9.6).
+
+9.5 Ports
+---------
+
+Every port is labelled on metal in the top cell, as given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Port
+     - Layer
+     - Place
+   * - VIN
+     - metal1
+     - tie rail of the left n-well
+   * - VSS
+     - metal1
+     - substrate ring, bottom left
+   * - IBIAS, VREF, VBP, VBN, VCN, VCP, HOLD
+     - metal3
+     - their channel tracks
+
+9.6 Verification
+----------------
+
+The results of ``signoff run signoff/ldo_bias.toml -j 2`` on the commit
+that added this section, whose verdict was SIGNOFF PASS, are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Check
+     - Result
+   * - drc
+     - no error in the kit's KLayout deck (density and antenna rules are
+       not run)
+   * - lvs
+     - 62 devices and 9 ports match, with the ten dummies dropped
+   * - pex
+     - 850 fF and no resistance. Of these, 496 fF lie on the 19 resistor
+       bodies, which Magic gives as floating nets coupled to real nets by
+       1.9 fF in all. VBP has 66.6 fF, VBN 47.5 fF, VCN 17.7 fF, VCP
+       10.4 fF and HOLD 18.2 fF, where the schematic's estimates were
+       50 fF, 30 fF, 30 fF, 30 fF and 20 fF.
+   * - hold_threshold
+     - VIN at the release on a DC sweep of the block alone, 1.5016 V at
+       tt, 1.5026 V at ss_cold and 1.4966 V at ff_hot, against 1.45 V to
+       1.60 V
+   * - lu_b, wide_space
+     - 0 and 0
+
+The bias bench (benches/bias.sp) sweeps VIN from 1.30 V up to the
+corner's supply and back in 1 mV steps, with the block loaded by one fold
+sink of ldo_ea under its cascode, four tail units and the HOLD inverter. It
+also prints the falling threshold, the hysteresis and the bias currents at
+the corner's supply, given in the following table. ``signoff sim
+signoff/ldo_bias.toml bias --schematic`` gave the same figures on the
+schematic, within 1 nA and 1 uV, since wire resistance is not extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VIN at release (V)
+     - 1.5016
+     - 1.5026
+     - 1.4966
+   * - VIN at the hold's return (V)
+     - 1.4576
+     - 1.4576
+     - 1.4566
+   * - hysteresis (mV)
+     - 44.0
+     - 45.0
+     - 40.0
+   * - fold sink current (uA)
+     - 10.73
+     - 7.34
+     - 16.29
+   * - tail current (uA)
+     - 9.50
+     - 6.56
+     - 14.26
+
+The regulator's start-up and quiescent current were simulated with the
+drawn bias and divider attached to the other blocks' schematics (``signoff
+sim signoff/cahoot_rail.toml startup`` at each corner, with its 30 mismatch
+samples at tt only, and ``iq`` at tt). The same runs at tt with the bias
+schematic in place of its layout, from a scratch copy of the configuration
+without the bias's layout key, are given beside them in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Drawn, tt
+     - Schematic, tt
+     - Drawn, ss_cold
+     - Drawn, ff_hot
+   * - VIN at the hold's release, 10 us ramp (V)
+     - 1.5608
+     - 1.5503
+     - 1.5653
+     - 1.5518
+   * - start-up time, worst of 0 and 10 mA, 50 and 200 pF (us)
+     - 10.98
+     - 10.91
+     - 12.69
+     - 10.39
+   * - start-up peak (V)
+     - 1.2014
+     - 1.2014
+     - 1.2012
+     - 1.2314
+   * - start-up time, 30 samples, worst (us)
+     - 10.70
+     -
+     -
+     -
+   * - start-up peak, 30 samples, worst (V)
+     - 1.2199
+     -
+     -
+     -
+   * - quiescent current (uA)
+     - 62.335
+     - 62.335
+     -
+     -
+
+Every start-up row of the configuration held in these runs, with IBIAS at
+1 uA and 3 uA, VREF at 0.38 V and 0.42 V and IBIAS 40 us late. The release
+lags the schematic's by about 10 mV, which is the wiring on CMP
+(section 9.3).
+
+9.7 Not done
+------------
+
+Wire resistance is not extracted. Only the start-up and iq benches were run
+with the drawn bias, and mismatch samples only at tt. The other benches,
+the crossings and the samples at ss_cold wait for the whole signoff run. No
+planted fault aims at the bias layout.
