@@ -149,8 +149,8 @@ set regions {
 # take the lowest tracks, so their risers stay below every other track.
 # CMP, the weak comparator's output, takes the top track, and each net of
 # the comparator and the hold logic lies beside tracks that end short of
-# it. On neighbouring tracks CMP had 20 fF to CA, which delayed the hold's
-# release by 0.28 us on the 10 us ramp.
+# it. On neighbouring tracks CMP had 20 fF to CA, and the hold released
+# 46 mV of VIN late on the 10 us ramp.
 set tracks {
     CMP KICK VCN CA VCP OKB RS OK VBP VBN HOLD IBIAS VREF RD IQ IBS CT HN HM
     TAP SRC HYST VIN VSS
@@ -211,9 +211,9 @@ set track_top     -1.5
 set track_pitch   0.6
 
 # Resistors, rotated so that their length runs along x
-set resistor_y    -16.8
-set sense_y       [expr {$resistor_y - 1.6 - 8 * 0.98}]
 set unit_pitch    0.98
+set resistor_y    -16.8
+set sense_y       [expr {$resistor_y - 1.6 - 8 * $unit_pitch}]
 
 proc track_y {net} {
     global tracks track_top track_pitch
@@ -259,7 +259,7 @@ foreach {type rail devices} $regions {
     # Rail down to its track, left of the first device
     set rail_x [expr {$cursor - 0.6}]
     via via1 $rail_x $rail_y
-    drop $rail [expr {$rail_x}] [expr {$rail_y + 0.15}]
+    drop $rail $rail_x [expr {$rail_y + 0.15}]
 
     foreach {name w l drain gate source} $devices {
         set half [expr {$l / 2.0}]
@@ -302,7 +302,7 @@ foreach {type rail devices} $regions {
         tie nsc nsd [expr {$region_left + 0.4}] $rail_bottom [expr {$region_right - 0.4}] $rail_top
     }
     lappend region_edges $region_left $region_right
-    set cursor [expr {$region_right}]
+    set cursor $region_right
 }
 set row_right $cursor
 
