@@ -534,12 +534,15 @@ table.
 Every start-up row of the configuration held in these runs, with IBIAS at
 1 uA and 3 uA, VREF at 0.38 V and 0.42 V and IBIAS 40 us late. The release
 lags the schematic's by about 10 mV, which is the wiring on CMP
-(section 9.3).
+(section 9.3). The loop and regulation benches were also run at tt with the
+drawn bias. The least phase margin was 47.67 degrees (0 mA, 200 pF), and
+the untrimmed output stayed between 1.1996 V and 1.2014 V.
 
 9.7 Not done
 ------------
 
-Wire resistance is not extracted. Only the start-up and iq benches were run
-with the drawn bias, and mismatch samples only at tt. The other benches,
-the crossings and the samples at ss_cold wait for the whole signoff run. No
-planted fault aims at the bias layout.
+Wire resistance is not extracted. Only the start-up, iq, loop and
+regulation benches were run with the drawn bias, the last three at tt
+alone, and mismatch samples only at tt. The other benches, the crossings
+and the samples at ss_cold wait for the whole signoff run. No planted fault
+aims at the bias layout.
