@@ -309,7 +309,7 @@ following table.
      - 4.1 um
      - XMRI
    * - substrate
-     - 128.7 um
+     - 128.8 um
      - NMOS mirror, XMKD, XMST, XMRS, XMNC, XMIB, XMNP, XMIQ, XMIS, the
        NAND's pull-down, XMHY, XMON, XMKN, XMCS, comparator load
    * - n-well at CT
@@ -360,10 +360,12 @@ region's net, so LVS drops it.
 
 Each device of the NMOS mirror, the comparator pair and its load is split
 in the schematic into two halves of half its width at the same length, so
-that its total W and its L are unchanged. Every device in the row has the same orientation, and every unit
-of the string is one instance of one generator cell.
+that its total W and its L are unchanged. Every device in the row has the
+same orientation, and every unit of the string is one instance of one
+generator cell.
 
-Unit k of the string lies in row 16 - k, counted from the top. The nodes
+Unit k of the string lies in row 16 - k of rows 0 to 16, counted from the
+top. The nodes
 between units alternate between the two ends, so VIN enters unit 1 at the
 bottom left, TAP is the strap after unit 11 at the right end (4/15 of VIN),
 and HYST leaves unit 15 at the top right beside XRVH. The two dummies have
@@ -374,12 +376,11 @@ both heads on the ring.
 
 CMP, the output of the weak-inversion VIN comparator, is the node that sets
 how far the hold's release lags the VIN threshold on a ramp. It takes the
-top track, and CMP, CA, OKB and OK each lie beside tracks that end before
-their own begin, so that they face no other track over their length. The
-comparator's load, XMCS and XMKN sit at the right end of the substrate next
-to the comparator pair, which keeps CMP at 6.8 fF of wiring. The first
-layout put CMP beside CA across the whole block (cahoot-rail: failures,
-section 16).
+top track, and the tracks beside CMP, CA and OKB end short of their spans,
+so that no other track runs along them. The comparator's load, XMCS and
+XMKN sit at the right end of the substrate next to the comparator pair,
+which keeps CMP at 6.8 fF of wiring. The first layout put CMP and CA on
+neighbouring tracks over about 70 um (cahoot-rail: failures, section 16).
 
 9.4 Ties and spacing
 --------------------
