@@ -387,3 +387,67 @@ tail does, and gave more of every figure at once. It was kept (the last
 row). The peak of 1/(1+T) stays within 6 dB, while phase margin (47.07
 degrees), PSRR at the hot crossing (20.24 dB) and gain margin (9.85 dB)
 remain short of their aims on the schematic.
+
+18 Hold release delayed by the comparator's wiring
+==================================================
+
+The first layout of ldo_bias placed the comparator pair in its n-well near
+the middle of the row and its NMOS load 70 um away, and gave CMP and CA
+neighbouring channel tracks over that length. ``signoff sim
+signoff/cahoot_rail.toml startup --corner tt`` on the working tree over
+commit b278be6 then released the hold at VIN of 1.5964 V on the 10 us ramp,
+4 mV under the row's 1.60 V, where the bias schematic gives 1.5503 V. The
+block alone on a DC sweep released at 1.5016 V either way, so the delay was
+dynamic. Scratch copies of that bench's deck at tt, 50 pF and 0 mA, with
+wiring capacitors of the extracted bias removed by hand, gave the releases
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Wiring of the extracted bias
+     - Release (V)
+   * - all of it
+     - 1.5964
+   * - none
+     - 1.5449
+   * - all but that on CMP
+     - 1.5501
+   * - all but that on CA
+     - 1.5609
+   * - all but that on OKB
+     - 1.5876
+   * - all but that on CT
+     - 1.5957
+
+CMP, the output of the weak-inversion comparator, had 34 fF of wiring, 20 fF
+of it to CA. That capacitance spans the load's output device as a Miller
+capacitance, and the comparator's current charges CMP slowly once the tap
+has passed VREF. The comparator's load, XMCS and XMKN were moved next to
+the pair, and the logic's PMOS into a second n-well at VIN beside them.
+CMP was then put on the top track, with only tracks that end before it
+beside CMP, CA, OKB and OK. The steps are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 18 30
+
+   * - Layout
+     - CMP wiring
+     - Release at tt (V)
+   * - first
+     - 34.2 fF
+     - 1.5964, signoff sim
+   * - comparator and logic moved, CMP between two bias tracks
+     - 14.4 fF
+     - 1.5702, scratch deck
+   * - CMP on the top track
+     - 6.8 fF
+     - 1.5608, signoff sim
+   * - schematic
+     -
+     - 1.5503, signoff sim
+
+The drawn bias now releases at 1.5653 V at ss_cold and 1.5518 V at ff_hot
+(``signoff sim`` without samples on the same working tree).
