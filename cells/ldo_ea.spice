@@ -44,11 +44,4 @@ XMHN HOLDB HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
 * holds GATE at VIN until the bias can regulate
 XMPU OUT HOLDB VIN VIN sg13_hv_pmos w=4u l=0.5u ng=1
 
-* ---- estimated wire loads --------------------------------------------------
-XCW1 OUT VSS cparasitic c=50f
-XCW2 FOLDA VSS cparasitic c=15f
-XCW3 FOLDB VSS cparasitic c=15f
-XCW4 DA VSS cparasitic c=15f
-XCW5 TAIL VSS cparasitic c=15f
-XCW6 INP VSS cparasitic c=10f
 .ends ldo_ea

@@ -387,3 +387,26 @@ tail does, and gave more of every figure at once. It was kept (the last
 row). The peak of 1/(1+T) stays within 6 dB, while phase margin (47.07
 degrees), PSRR at the hot crossing (20.24 dB) and gain margin (9.85 dB)
 remain short of their aims on the schematic.
+
+18 Tie lines shorted to the amplifier's bias tracks
+===================================================
+
+The first ``signoff run signoff/ldo_ea.toml --only drc,lvs -j 2``, on the
+working tree before the amplifier's layout was first committed, passed DRC
+but failed LVS with "the ports VIN and VBP are shorted; the ports VSS and
+HOLD are shorted". The layout script placed each tie line 0.45 um below the
+last track of the zone above it, and the gate lines of the row above end
+0.15 um past their track, so the lowest gate line of each zone (VBP over a
+VIN tie, HOLD over a VSS tie) touched the tie's metal1. Each tie line now
+sits 0.8 um from the nearest track on either side, which leaves 0.35 um of
+space beside its 0.6 um metal1.
+
+19 No gain figure after the transconductance run
+================================================
+
+The first runs of ``benches/ea.sp`` (``signoff sim signoff/ldo_ea.toml ea``
+at tt, ss_cold and ff_hot, on the same working tree) ended in an ngspice
+error, "vector dc_gain_db is not available", and gave no figure. The output
+resistance was computed after the second AC run, which opens a plot of its
+own, from the gain measured in the first. The bench now names the first
+run's value as ``ac1.dc_gain_db``.

@@ -8,8 +8,9 @@ the kit's own generators (rppd, sg13_hv_nmos and sg13_hv_pmos) and wires them
 on metal1 to metal3. ``make layout`` runs every script in layout/ and writes
 build/gds/CELL.gds. ``make build`` depends on it, so CI draws the block from
 source on every run. The compensation blocks ldo_miller and ldo_feedforward
-are drawn in the same way (sections 8 to 10). ldo_bias and ldo_ea are not
-drawn yet and are simulated from their schematics.
+are drawn in the same way (sections 8 to 10), and so is the error amplifier
+ldo_ea (sections 11 and 12). ldo_bias is not drawn yet and is simulated from
+its schematic.
 
 .. image:: ldo_divider_layout.png
    :alt: ldo_divider layout, 257 um by 48 um
@@ -404,7 +405,253 @@ the three drawn blocks, and every row was met. Its worst phase margin was
 47.17 deg at ff_hot, 0 mA and 200 pF, and its worst PSRR at 100 kHz was
 21.92 dB at ss_cold, 10 mA and 200 pF.
 
-11 Not done
+11 Error amplifier
+==================
+
+ldo_ea holds the folded-cascode amplifier with its load-tracking boost and
+the start-up pull-up on GATE, and is drawn by ``layout/ldo_ea.tcl``. The
+script reads every MOS instance of cells/ldo_ea.spice and draws each finger
+as a device of its own, w/ng wide, from the kit's sg13_hv_pmos and
+sg13_hv_nmos generators, with the nets of its instance. It stops with an
+error when a finger is placed twice or not at all, or when a device's bulk
+is not the well of its row, so a changed schematic is either drawn as it
+stands or refused. Every device keeps its schematic W, L and finger count.
+
+.. image:: ldo_ea_layout.png
+   :alt: ldo_ea layout, 44.9 um by 97.8 um
+
+The block measures 44.9 um by 97.8 um (4,392 um2 as LVS reports it). Its
+rows, from top to bottom, are given in the following table. D marks a dummy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 36 40
+
+   * - Row
+     - Well
+     - Devices
+     - Order
+   * - P1
+     - NWell, VIN
+     - tail units XMT1 to XMT4 (T), boost cap units XMBL and XMBL2 (B),
+       then XMB, XMPU and XMHP
+     - D T B T T B T D, then the three others
+   * - P2
+     - NWell, VIN
+     - lower load devices XM9 (A) and XM10 (B), four fingers each
+     - D A B B A A B B A D
+   * - P3
+     - NWell, VIN
+     - load cascodes XM7 (A) and XM8 (B), two fingers each
+     - D A B B A D
+   * - Q1, Q2
+     - NWell, TAIL
+     - input pair XM1 (A) and XM2 (B), two fingers each
+     - D A B D over D B A D
+   * - N1
+     - substrate
+     - NMOS cascodes XM5 (A) and XM6 (B), two fingers each, then XMHN
+     - D A B B A D, then XMHN
+   * - N2, N3
+     - substrate
+     - fold sinks XM3 (A) and XM4 (B), five fingers each
+     - D A B A B A D over D B A B A B D
+
+Each matched group has its centroids at the same point and a dummy at each
+end of each row. A dummy is a finger of its group's size whose drain, gate
+and source all lie on the well net (VIN, TAIL or VSS), so LVS drops the 16
+dummies. Every finger has its drain on the left, so current runs the same
+way in all of them.
+
+The pair sits in its own NWell on TAIL, with the bulks at the sources as in
+the schematic. Its two rows face each other with their gate pads, and INP
+and INN run between them on metal2, so each input has one short and one
+long gate line, as do FOLDA and FOLDB in the zones above and below. The
+risers of FOLDA and FOLDB are mirrored 5.4 um either side of the pair's
+centre, and no riser crosses the inputs' channel. The fold sinks form a
+checkerboard over two rows that share the VBN line between them.
+
+The wiring follows one scheme throughout. Each finger's metal1 strips run
+away from its gate to a zone of metal2 tracks beside the row, one track per
+net, and its gate pad reaches a track on the other side. Rail strips run on
+to a tie line. Metal3 risers join the tracks of one net across zones. TAIL
+and the fold nodes have their risers beside the pair, and the others lie in
+channels left and right of the rows. GATE (OUT) keeps 1.2 um to its only
+neighbouring riser, HOLD, which is at VSS in use. Along its tracks the
+neighbouring tracks are HOLD, FOLDB and, for 6.3 um, PA, and none is a
+rail or VBP. INP is a 3.4 um metal2 track between the pair's gates.
+
+Three substrate tie lines run above, between and below the NMOS rows and
+are joined by a metal1 ladder at the left, so every N+ area lies within 3.6 um of a substrate tie
+(LU.b allows 20 um). The VIN well has three tie lines, joined in the same
+way, and the TAIL well two, joined through the pair's sources. The wells
+are 2.63 um apart, against 1.8 um (NW.b1). Metal2 and metal3 lines are at
+most 0.3 um wide, so their wide-line rule does not arise, and the 0.6 um
+metal1 tie lines and ladders keep at least 0.35 um from other metal1.
+
+The ports are labelled in the top cell as given in the following table.
+The inner nets TAIL, BOOST, FOLDA, FOLDB, DA, PA, PB and HOLDB carry labels
+too, so that the extracted netlist keeps their names for the benches'
+probes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Port
+     - Layer
+     - Place
+   * - VIN
+     - metal1
+     - top tie line
+   * - VSS
+     - metal1
+     - bottom tie line
+   * - INP, INN
+     - metal2
+     - their tracks between the rows of the pair
+   * - OUT
+     - metal3
+     - its riser at the right edge
+   * - VBP
+     - metal2
+     - track under the tail row
+   * - VBN
+     - metal2
+     - track between the fold sink rows
+   * - VCN
+     - metal2
+     - track under the NMOS cascodes
+   * - VCP
+     - metal2
+     - track under the load cascodes
+   * - HOLD
+     - metal3
+     - its riser in the right channel
+
+The schematic's estimated wire loads were removed once the block was drawn,
+because every bench now simulates the extracted netlist.
+
+12 Verification of the error amplifier
+======================================
+
+``benches/ea.sp`` runs the amplifier alone. Kit devices at the sizes of
+ldo_bias's diodes, fed with their nominal 2.5 uA and 1 uA, give VBP, VBN,
+VCN and VCP, and HOLD is low. INP is fed from 0.40 V through 20 kOhm, and
+INN follows OUT through a level shift of VIN - 1.0 V, so that the loop holds
+OUT at VIN - 0.6 V. OUT carries the gate of the pass device. The bench
+prints the open-loop gain at 10 Hz from the input difference inside the
+loop, the unity-gain frequency with that load, and the transconductance
+with OUT shorted for AC. It prints no figure when OUT is not held within
+50 mV or when OUT falls as INP rises. ``tests/test_bench_ea.tcl`` checks it
+on a stand-in of known transconductance and output resistance, and checks
+that its bias devices and load equal those of ldo_bias and ldo_pass.
+
+The results of ``signoff run signoff/ldo_ea.toml -j 2``, on the working tree
+that became the commit adding this section, whose verdict was SIGNOFF PASS,
+are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Check
+     - Result
+   * - drc
+     - no error in the kit's KLayout deck
+   * - lvs
+     - the 20 MOS instances of the schematic (40 fingers) and 10 ports
+       match, with the 16 dummies dropped, 4,392 um2
+   * - pex
+     - 177.9 fF of wiring capacitance. OUT has 21.3 fF, FOLDA 19.4 fF,
+       FOLDB 19.6 fF, DA 38.0 fF, TAIL 27.9 fF and INP 4.4 fF, where the
+       schematic's estimates were 50 fF, 15 fF, 15 fF, 15 fF, 15 fF and
+       10 fF.
+   * - ea_gain
+     - 56.31 dB at tt, 56.55 dB at ss_cold and 60.89 dB at ff_hot, against
+       at least 53 dB
+   * - lu_b, wide_space
+     - 0 and 0 from the own rule script
+
+The bench's figures at each corner are given in the following table. The
+same runs on the schematic (``signoff sim signoff/ldo_ea.toml ea
+--schematic``, without the estimated wire loads) gave the same gain and
+transconductance to the last printed digit, and a unity-gain frequency
+higher by 0.5 % at tt and ss_cold and 0.4 % at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure, extracted
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gain at 10 Hz
+     - 56.31 dB
+     - 56.55 dB
+     - 60.89 dB
+   * - transconductance
+     - 57.5 uS
+     - 63.8 uS
+     - 54.3 uS
+   * - output resistance
+     - 11.4 MOhm
+     - 10.5 MOhm
+     - 20.4 MOhm
+   * - unity-gain frequency, pass gate load
+     - 2.70 MHz
+     - 3.99 MHz
+     - 1.97 MHz
+
+The regulator benches simulate the extracted amplifier beside the drawn
+divider and compensation blocks and the schematics of ldo_bias and
+ldo_pass. The results at tt of ``signoff sim signoff/cahoot_rail.toml`` for
+the loop and psrr benches are given in the following table, beside the same
+runs with the amplifier's schematic and its wire loads on commit b6ff6c2,
+whose amplifier has the boost capped at two tail units.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure at tt
+     - Drawn amplifier
+     - Schematic amplifier
+     - Limit
+   * - phase margin, worst (0 mA, 200 pF)
+     - 47.82 deg
+     - 47.69 deg
+     - at least 45 deg
+   * - phase margin, best (10 mA, 50 pF)
+     - 93.05 deg
+     - 92.97 deg
+     -
+   * - gain margin, least (10 mA, 50 pF)
+     - 11.21 dB
+     - 11.21 dB
+     -
+   * - peak of 1/(1+T), highest (10 mA, 200 pF)
+     - 4.74 dB
+     - 4.80 dB
+     -
+   * - PSRR at 100 kHz, 10 mA, 200 pF
+     - 23.60 dB
+     - 23.50 dB
+     - at least 20 dB
+   * - PSRR at DC, 10 mA
+     - 65.07 dB
+     - 65.06 dB
+     - at least 46 dB
+
+GATE carries 21 fF of wiring where the schematic assumed 50 fF, which
+accounts for the small gain in margin. The regulation and startup benches
+were also run at tt with the drawn amplifier, to check that the probes of
+the load devices' nodes find their nets, and met their rows. The other
+corners, the crossings and mismatch samples have not been run with the
+drawn amplifier.
+
+13 Not done
 ===========
 
 Wire resistance is not extracted, and the strap figures of section 2 are

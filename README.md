@@ -12,10 +12,10 @@ commit ffbe671) as the only load. A 4-bit tap selector trims the
 output in 8 mV steps.
 
 Every block is a hand-written SPICE subcircuit with sg13_hv devices, rppd
-resistors and cap_cmim capacitors, simulated in ngspice. The divider and
-the two compensation blocks are drawn from the kit's device generators by
-Magic scripts, and the regulator benches simulate their extracted layouts
-(doc/layout.rst). ldo_bias and ldo_ea are not drawn yet.
+resistors and cap_cmim capacitors, simulated in ngspice. The error
+amplifier, the divider and the two compensation blocks are drawn from the
+kit's device generators by Magic scripts, and the regulator benches simulate
+their extracted layouts (doc/layout.rst). ldo_bias is not drawn yet.
 
 ## 1 Block diagram
 
@@ -41,7 +41,7 @@ The cells are listed in the following table.
 |---|---|---|
 | cahoot_rail | cells/cahoot_rail.spice | top level, wiring only |
 | ldo_bias | cells/ldo_bias.spice | constant-gm reference, start-up kick, cascode bias, start-up hold with a VIN comparator |
-| ldo_ea | cells/ldo_ea.spice | folded-cascode amplifier, load-tracking tail boost, GATE pull-up for start-up |
+| ldo_ea | cells/ldo_ea.spice | folded-cascode amplifier, load-tracking tail boost, GATE pull-up for start-up (drawn by layout/ldo_ea.tcl) |
 | ldo_pass | cells/ldo_pass.spice | 2.5 mm by 0.5 um PMOS pass device with its gate wire load |
 | ldo_miller | cells/ldo_miller.spice | Cc of 1.5 pF in four MIM units with Rz of 20 kOhm (drawn by layout/ldo_miller.tcl) |
 | ldo_feedforward | cells/ldo_feedforward.spice | Cff of 11.4 pF in nine MIM units (drawn by layout/ldo_feedforward.tcl) |
