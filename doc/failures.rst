@@ -451,3 +451,26 @@ beside CMP, CA, OKB and OK. The steps are given in the following table.
 
 The drawn bias now releases at 1.5653 V at ss_cold and 1.5518 V at ff_hot
 (``signoff sim`` without samples on the same working tree).
+
+19 Tie lines shorted to the amplifier's bias tracks
+===================================================
+
+The first ``signoff run signoff/ldo_ea.toml --only drc,lvs -j 2``, on the
+working tree before the amplifier's layout was first committed, passed DRC
+but failed LVS with "the ports VIN and VBP are shorted; the ports VSS and
+HOLD are shorted". The layout script placed each tie line 0.45 um below the
+last track of the zone above it, and the gate lines of the row above end
+0.15 um past their track, so the lowest gate line of each zone (VBP over a
+VIN tie, HOLD over a VSS tie) touched the tie's metal1. Each tie line now
+sits 0.8 um from the nearest track on either side, which leaves 0.35 um of
+space beside its 0.6 um metal1.
+
+20 No gain figure after the transconductance run
+================================================
+
+The first runs of ``benches/ea.sp`` (``signoff sim signoff/ldo_ea.toml ea``
+at tt, ss_cold and ff_hot, on the same working tree) ended in an ngspice
+error, "vector dc_gain_db is not available", and gave no figure. The output
+resistance was computed after the second AC run, which opens a plot of its
+own, from the gain measured in the first. The bench now names the first
+run's value as ``ac1.dc_gain_db``.
