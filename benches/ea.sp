@@ -6,7 +6,8 @@
 VIN VIN 0 {vdd}
 XVBP VBP VBP VIN VIN sg13_hv_pmos w=10u l=1u ng=1
 IVBP VBP 0 2.5u
-XVBN VBN VBN 0 0 sg13_hv_nmos w=2u l=4u ng=1
+XVBN1 VBN VBN 0 0 sg13_hv_nmos w=1u l=4u ng=1
+XVBN2 VBN VBN 0 0 sg13_hv_nmos w=1u l=4u ng=1
 IVBN VIN VBN 2.5u
 XVCN VCN VCN 0 0 sg13_hv_nmos w=0.5u l=4u ng=1
 IVCN VIN VCN 1u

@@ -87,7 +87,7 @@ test output_held_at_every_supply {
 test bias_and_load_follow_the_schematics {
     set ea [file join $benchrun::root benches ea.sp]
     set bias [file join $benchrun::root cells ldo_bias.spice]
-    foreach {replica original} {XVBP XMPA XVBN XMNB XVCN XMNC XVCP XMPP} {
+    foreach {replica original} {XVBP XMPA XVBN1 XMNB1 XVBN2 XMNB2 XVCN XMNC XVCP XMPP} {
         check::equal [instance $ea $replica] [instance $bias $original]
     }
     check::equal [instance $ea XPASS] \
