@@ -92,5 +92,29 @@ test: build
 crossings: build
 	signoff run crossings/crossings.toml
 
+# 30 mismatch samples of each bench at its worst load and capacitance, at tt
+# and at its worst locked corner, by hand and outside CI. startup takes its
+# samples from its own rows. Each run's table lines go to build/mismatch/.
+MISMATCH_RUNS := loop:tt:iload=0,cload=200p loop:ff_hot:iload=0,cload=200p \
+    psrr:tt:iload=10m,cload=200p psrr:ss_cold:iload=10m,cload=200p \
+    loadstep:tt:cload=200p loadstep:ff_hot:cload=200p \
+    dropout:ss_cold: iq:tt: iq:ff_hot: \
+    regulation:tt:iload=10m,vdd=1.62 regulation:ff_hot:iload=10m,vdd=1.62 \
+    startup:tt: startup:ss_cold: nobias:tt:rbias=1T nobias:ff_hot:rbias=1T
+JOBS          ?= 6
+
+mismatch: build
+	@mkdir -p build/mismatch
+	@: > build/mismatch/table.txt
+	@set -e; for run in $(MISMATCH_RUNS); do \
+	    bench=$${run%%:*}; rest=$${run#*:}; corner=$${rest%%:*}; at=$${rest#*:}; \
+	    samples="--samples 30"; [ "$$bench" = startup ] && samples=""; \
+	    echo "== $$bench $$corner $$at"; \
+	    signoff sim $(CONFIG) $$bench --corner $$corner $${at:+--at $$at} $$samples -j $(JOBS) \
+	        > build/mismatch/$$bench.$$corner.log 2>&1 || true; \
+	    tclsh scripts/mismatch_table.tcl build/signoff/cahoot_rail.sim.$$bench/spec $$bench "$$corner*" \
+	        | tee -a build/mismatch/table.txt; \
+	done
+
 clean:
 	rm -rf build spec

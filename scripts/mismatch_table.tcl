@@ -67,8 +67,12 @@ proc mismatch::stats {list} {
         [tcl::mathfunc::max {*}$list]
 }
 
-proc mismatch::table {spec bench prefix names} {
+# Every figure of the samples when no names are given
+proc mismatch::table {spec bench prefix {names {}}} {
     lassign [collect $spec $bench $prefix] count values
+    if {![llength $names]} {
+        set names [lsort [dict keys $values]]
+    }
     set lines {}
     foreach name $names {
         if {![dict exists $values $name]} {
@@ -85,10 +89,10 @@ proc mismatch::table {spec bench prefix names} {
 # Command line
 # ---------------------------------------------------------------------------
 
-# tclsh scripts/mismatch_table.tcl SPEC BENCH PREFIX FIGURE ...
+# tclsh scripts/mismatch_table.tcl SPEC BENCH PREFIX [FIGURE ...]
 if {[info exists argv0] && [file tail $argv0] eq "mismatch_table.tcl"} {
-    if {[llength $argv] < 4} {
-        puts stderr "usage: tclsh scripts/mismatch_table.tcl SPEC BENCH PREFIX FIGURE ..."
+    if {[llength $argv] < 3} {
+        puts stderr "usage: tclsh scripts/mismatch_table.tcl SPEC BENCH PREFIX \[FIGURE ...\]"
         exit 2
     }
     if {[catch {mismatch::table {*}[lrange $argv 0 2] [lrange $argv 3 end]} result]} {

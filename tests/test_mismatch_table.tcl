@@ -63,6 +63,15 @@ test figures_kept_apart {
     check::near $mean 46 1e-12
 }
 
+test every_figure_without_names {
+    write_samples {{pm 45 gm 10} {pm 47 gm 14}}
+    set lines [split [mismatch::table $::spec loop tt_iload_0] \n]
+    check::equal [llength $lines] 2
+    check::equal [lindex [lindex $lines 0] 2] gm
+    check::near [lindex [lindex $lines 0] 5] 12 1e-9
+    check::equal [lindex [lindex $lines 1] 2] pm
+}
+
 # ---------------------------------------------------------------------------
 # Broken input
 # ---------------------------------------------------------------------------
