@@ -58,6 +58,7 @@ let settle_rise_us = (vecmax(late) - 20u)*1e6
 meas tran vout_max_v max v(VOUT) from=40u to=60u
 meas tran vout_final_v find v(VOUT) at=60u
 let overshoot_mv = (vout_max_v - vout_final_v)*1e3
+let vout_release_peak_v = vout_max_v
 let outside = abs(v(VOUT) - vout_final_v) gt 0.012
 let late = time*outside*(time ge 40u)
 let settle_fall_us = (vecmax(late) - 40u)*1e6
@@ -75,7 +76,7 @@ end
 if vout_light_v < 1.0 or vout_light_v > 1.4
   echo "loadstep: the output does not regulate before the step"
 else
-  print undershoot_mv overshoot_mv
+  print undershoot_mv overshoot_mv vout_release_peak_v
   print settle_rise_us settle_fall_us settling_us
 end
 .endc

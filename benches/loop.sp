@@ -21,6 +21,7 @@ XPASS VIN 0 GATE VOUT ldo_pass
 XMILLER GATE VOUT 0 ldo_miller
 XFF VOUT FFN ldo_feedforward
 XDIV VIN 0 VOUT VBP TRIM3 TRIM2 TRIM1 TRIM0 FB FFN ldo_divider
+XSLEW VIN 0 INP VREF GATE VBP VBN HOLD ldo_slew
 
 * divider side is FB, amplifier side is INP
 VPROBE FB INP DC 0 AC 1

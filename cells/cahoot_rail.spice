@@ -9,4 +9,5 @@ XPASS VIN VSS GATE VOUT ldo_pass
 XMILLER GATE VOUT VSS ldo_miller
 XFF VOUT FFN ldo_feedforward
 XDIV VIN VSS VOUT VBP TRIM3 TRIM2 TRIM1 TRIM0 FB FFN ldo_divider
+XSLEW VIN VSS FB VREF GATE VBP VBN HOLD ldo_slew
 .ends cahoot_rail

@@ -86,6 +86,13 @@ test deeper_dip_larger_undershoot {
     check::near [benchrun::figure $figures overshoot_mv] 150 0.01
 }
 
+test release_peak_known {
+    set figures [run_step {}]
+    check::near [benchrun::figure $figures vout_release_peak_v] 1.290 1e-6
+    set figures [run_step {high 1.350}]
+    check::near [benchrun::figure $figures vout_release_peak_v] 1.350 1e-6
+}
+
 test quiet_output_settles_at_once {
     # no excursion leaves the band, so both edges give a negative time
     set figures [run_step {low 1.188 high 1.206}]
@@ -106,14 +113,14 @@ test gate_pulldown_known {
 test low_output_gives_no_step_figures {
     set figures [run_step {light 0.900 low 0.800 heavy 0.890 high 0.950}]
     benchrun::absent $figures undershoot_mv overshoot_mv settling_us \
-        settle_rise_us settle_fall_us
+        settle_rise_us settle_fall_us vout_release_peak_v
     check::near [benchrun::figure $figures gate_pulldown_ua] 37.5 1e-6
 }
 
 test high_output_gives_no_step_figures {
     set figures [run_step {light 1.450 low 1.300 heavy 1.440 high 1.500}]
     benchrun::absent $figures undershoot_mv overshoot_mv settling_us \
-        settle_rise_us settle_fall_us
+        settle_rise_us settle_fall_us vout_release_peak_v
 }
 
 # ---------------------------------------------------------------------------
