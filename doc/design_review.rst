@@ -207,3 +207,92 @@ the following table.
 
 The reviewer also noted that the soft current sink of the benches lets go
 below about 0.2 V rather than 0.5 V, and the bench comments were corrected.
+
+4 Review of the first circuit
+=============================
+
+The first circuit (commit 60e9aed) was read as netlists and run beyond its
+rows, with mismatch samples, more loads, and load, supply, bias and
+reference events. Every locked row held on the schematic, but the cases in
+the following table failed. Figures name their runs, all on the transistor
+circuit with the blocks drawn at that commit simulated from their extracted
+layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 25 18 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Figure
+   * - 9
+     - Start-up hangs in 2 of 30 mismatch samples at ss_cold, zero load,
+       and with IBIAS doubled or VREF 10 % high. The replica's sink was a
+       mirror of IBIAS and its source a unit of the constant-gm core, so
+       their ratio followed neither.
+     - high
+     - The replica's sink is half a core unit from VBN, the same reference
+       as its source, so RD rises once the replica tail carries half its
+       current at any IBIAS and corner. The core starts from an always-on
+       kick, not from IBIAS.
+     - own rows startup_samples_time and startup_samples_peak (30 samples
+       at tt and ss_cold) and startup_bias_time, startup_bias_peak and
+       startup_bias_target (IBIAS 1 uA and 3 uA, VREF 0.38 V and 0.42 V,
+       every corner)
+     - SAMPLES_FIGURE
+   * - 10
+     - With IBIAS absent VOUT settled at 1.49 V to 1.90 V, and with IBIAS
+       40 us late it peaked at 1.49 V to 1.97 V.
+     - high
+     - A third input of the hold's NAND checks IBIAS: a quarter of IBIAS
+       against 1/16 of a core unit, so the hold stays asserted below about
+       0.6 uA and GATE stays at VIN.
+     - own rows startup_late_time, startup_late_peak and nobias_vout at
+       every corner
+     - LATE_FIGURE
+   * - 11
+     - The 10 mA to 0.1 mA edge of the load step drove VOUT to 1.397 V to
+       1.455 V at every corner.
+     - high
+     - SLEW_FIX
+     - SLEW_RUN
+     - SLEW_FIGURE
+   * - 12
+     - Margins too thin to survive extraction: 47.1 degrees at zero load
+       and 200 pF, 20.02 dB at 100 kHz at ss, 125 C, 1.62 V, and 9.3 dB of
+       gain margin at ss, -40 C, 1.98 V, 10 mA, 50 pF.
+     - medium
+     - The loop bench prints the gain margin and the peak of 1/(1+T) with
+       its frequency. A sweep of Cc, Rz, Cff and the boost (cahoot-rail:
+       failures, section 17) found that PSRR at 100 kHz and the gain margin
+       trade through every lever, and that the boost's gm went as 1/T. The
+       boost is now capped at two tail units, which scale with temperature.
+       The aims of 48 degrees, 21 dB and 10 dB are not reached.
+     - loop and psrr at the locked corners and crossings
+     - MARGIN_FIGURE
+   * - 13
+     - Newton fails and ngspice falls back to a transient operating point
+       in about 40 % of the runs.
+     - medium
+     - Not mended. The boost's copy device was found to be the cause: with
+       it removed every operating point converged. Three changes to the
+       boost that converge all cost PSRR at the hot crossing (cahoot-rail:
+       failures, sections 8 and 15). Every bench prints no figure unless
+       VOUT regulates.
+     - pending item operating_point
+     - Scratch operating points of the psrr deck at 10 mA, e622ff0: 0 of 9
+       converged with the boost, 9 of 9 without it.
+   * - 14
+     - PSRR at 100 kHz falls to 19.2 dB at 0 mA and 1 mA at the cold and
+       hot corners and turns negative above 3 MHz to 5 MHz. iq reaches
+       78.6 uA at ff_hot and 81.4 uA with every trim bit high. The 0 to
+       10 mA step gives 347 mV of undershoot at ff_hot.
+     - low
+     - None needed for the rows, which hold at 10 mA, at tt and for the
+       0.1 mA to 10 mA step. The datasheet is to give these curves and
+       figures with their conditions.
+     - datasheet (pending item datasheet)
+     - Not rerun.
