@@ -94,13 +94,15 @@ crossings: build
 
 # 30 mismatch samples of each bench at its worst load and capacitance, at tt
 # and at its worst locked corner, by hand and outside CI. startup takes its
-# samples from its own rows. Each run's table lines go to build/mismatch/.
+# samples from its own rows, and so does slewidle at ff_hot. Each run's table lines go to build/mismatch/.
 MISMATCH_RUNS := loop:tt:iload=0,cload=200p loop:ff_hot:iload=0,cload=200p \
     psrr:tt:iload=10m,cload=200p psrr:ss_cold:iload=10m,cload=200p \
     loadstep:tt:cload=200p loadstep:ff_hot:cload=200p \
     dropout:ss_cold: iq:tt: iq:ff_hot: \
     regulation:tt:iload=10m,vdd=1.62 regulation:ff_hot:iload=10m,vdd=1.62 \
-    startup:tt: startup:ss_cold: nobias:tt:rbias=1T nobias:ff_hot:rbias=1T
+    startup:tt: startup:ss_cold: nobias:tt:rbias=1T nobias:ff_hot:rbias=1T \
+    slewidle:tt: slewidle:ff_hot: loadrepeat:tt:vdd=1.98,cload=50p \
+    loadrepeat:ss_cold:vdd=1.98,cload=50p
 JOBS          ?= 6
 
 mismatch: build
@@ -108,7 +110,8 @@ mismatch: build
 	@: > build/mismatch/table.txt
 	@set -e; for run in $(MISMATCH_RUNS); do \
 	    bench=$${run%%:*}; rest=$${run#*:}; corner=$${rest%%:*}; at=$${rest#*:}; \
-	    samples="--samples 30"; [ "$$bench" = startup ] && samples=""; \
+	    samples="--samples 30"; \
+	    case $$bench:$$corner in startup:*|slewidle:ff_hot) samples="";; esac; \
 	    echo "== $$bench $$corner $$at"; \
 	    signoff sim $(CONFIG) $$bench --corner $$corner $${at:+--at $$at} $$samples -j $(JOBS) \
 	        > build/mismatch/$$bench.$$corner.log 2>&1 || true; \
