@@ -94,7 +94,8 @@ crossings: build
 
 # 30 mismatch samples of each bench at its worst load and capacitance, at tt
 # and at its worst locked corner, by hand and outside CI. startup takes its
-# samples from its own rows, and so does slewidle at ff_hot. Each run's table lines go to build/mismatch/.
+# samples from its own rows, and so does slewidle at ff_hot. Each run's
+# table lines go to build/mismatch/.
 MISMATCH_RUNS := loop:tt:iload=0,cload=200p loop:ff_hot:iload=0,cload=200p \
     psrr:tt:iload=10m,cload=200p psrr:ss_cold:iload=10m,cload=200p \
     loadstep:tt:cload=200p loadstep:ff_hot:cload=200p \
@@ -113,7 +114,8 @@ mismatch: build
 	    samples="--samples 30"; \
 	    case $$bench:$$corner in startup:*|slewidle:ff_hot) samples="";; esac; \
 	    echo "== $$bench $$corner $$at"; \
-	    signoff sim $(CONFIG) $$bench --corner $$corner $${at:+--at $$at} $$samples -j $(JOBS) \
+	    options=""; for pair in $$(echo $$at | tr , ' '); do options="$$options --at $$pair"; done; \
+	    signoff sim $(CONFIG) $$bench --corner $$corner $$options $$samples -j $(JOBS) \
 	        > build/mismatch/$$bench.$$corner.log 2>&1 || true; \
 	    tclsh scripts/mismatch_table.tcl build/signoff/cahoot_rail.sim.$$bench/spec $$bench "$$corner*" \
 	        | tee -a build/mismatch/table.txt; \
