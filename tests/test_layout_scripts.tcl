@@ -7,11 +7,11 @@ set ::python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "pyth
 set ::folder [file join $::root build tests layout_scripts]
 file mkdir $::folder
 
-# Writes a GDS whose cell "top" holds the given boxes: {layer datatype x1 y1 x2 y2} in um
-proc write_gds {name boxes} {
+# Writes a GDS whose one cell holds the given boxes: {layer datatype x1 y1 x2 y2} in um
+proc write_gds {name boxes {cell top}} {
     set path [file join $::folder $name.gds]
     set lines [list "import klayout.db as db" "layout = db.Layout()" \
-        "layout.dbu = 0.001" "top = layout.create_cell('top')"]
+        "layout.dbu = 0.001" "top = layout.create_cell('$cell')"]
     foreach box $boxes {
         lassign $box layer datatype x1 y1 x2 y2
         lappend lines "top.shapes(layout.layer($layer, $datatype)).insert(db.DBox($x1, $y1, $x2, $y2))"
@@ -51,6 +51,17 @@ test extblock_over_resistor_only {
     }]
     extblock $path
     check::equal [read_boxes $path 111 0] {{-0.2 -0.6 2.2 8.1}}
+}
+
+test extblock_and_nsd_over_rhigh {
+    set boxes {{128 0 0 0 0.5 68} {14 0 -0.2 -0.6 0.7 68.6}}
+    set path [write_gds rhigh $boxes rhigh_X1]
+    extblock $path
+    check::equal [read_boxes $path 111 0] {{-0.2 -0.6 0.7 68.6}}
+    check::equal [read_boxes $path 7 0] {{-0.2 -0.6 0.7 68.6}}
+    set path [write_gds rppd $boxes rppd_X1]
+    extblock $path
+    check::equal [read_boxes $path 7 0] {}
 }
 
 test extblock_without_implant_fails {

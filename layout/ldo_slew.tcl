@@ -1,0 +1,548 @@
+# ---------------------------------------------------------------------------
+# ldo_slew.tcl  layout of the slew-enhancement drive
+# ---------------------------------------------------------------------------
+
+set here      [file dirname [file normalize [info script]]]
+set gds_file  [file join $here .. build gds ldo_slew.gds]
+set schematic [file join $here .. cells ldo_slew.spice]
+file mkdir [file dirname $gds_file]
+source [file join $here lib capacitors.tcl]
+
+# ---------------------------------------------------------------------------
+# Devices from the schematic
+# ---------------------------------------------------------------------------
+
+set devices [dict create]
+foreach model {sg13_hv_pmos sg13_hv_nmos} {
+    foreach device [schematic_devices $schematic $model] {
+        lassign $device name nets parameters
+        if {[llength $nets] != 4} {
+            error "$schematic: $name has [llength $nets] nets, not D G S B"
+        }
+        if {[dict get $parameters ng] != 1} {
+            error "$schematic: $name has [dict get $parameters ng] fingers, and this script draws one"
+        }
+        dict set devices $name [dict create model $model nets $nets \
+            length [dict get $parameters l] width [dict get $parameters w]]
+    }
+}
+
+set resistors [dict create]
+foreach model {rppd rhigh} {
+    foreach device [schematic_devices $schematic $model] {
+        lassign $device name nets parameters
+        if {[dict exists $parameters b] && [dict get $parameters b] != 0} {
+            error "$schematic: $name is bent, and this script draws it straight"
+        }
+        dict set resistors $name [list $model [lrange $nets 0 1] \
+            [dict get $parameters w] [dict get $parameters l]]
+    }
+}
+
+set capacitors [dict create]
+foreach device [schematic_devices $schematic cap_cmim] {
+    lassign $device name nets parameters
+    if {[dict get $parameters w] != [dict get $parameters l]} {
+        error "$schematic: $name is not square"
+    }
+    dict set capacitors $name [list $nets [dict get $parameters w]]
+}
+
+# ---------------------------------------------------------------------------
+# Floorplan
+# ---------------------------------------------------------------------------
+
+# Rows with their well net and slots, gates at the bottom. A slot holds one
+# schematic device, or a dummy of the row's first device whose terminals
+# all go to the well net, so that LVS drops it. Each comparator's input pair
+# and mirror load stand side by side between dummies. XMFB and XMFS, the two
+# halves of the pull-down pair's FB side, flank XMRB.
+set rows {
+    P1 {VIN      {XMTU XMTD XMPD XMPO XMSU XMLU XMPB XMKU}}
+    Q1 {UPTAIL   {dummy XMFU XMRU dummy}}
+    Q2 {DOWNTAIL {dummy XMFB XMRB XMFS dummy}}
+    N1 {VSS      {dummy XMFD XMFC dummy}}
+    N2 {VSS      {dummy XMRC XMRD XMSC dummy XMDO XMEC XMED XMDD XMSD XMCX XMHU XMHD XMLD}}
+    N3 {VSS      {XMKD XMDB}}
+}
+
+# Plan from the top. A tie is a line of well or substrate contacts under
+# metal1, which the rail strips of the row below it reach. T1 keeps the
+# foot of the 16 um output device within 20 um of an n-tap (LU.a). A zone holds
+# metal2 tracks, one net each. A row's strips run up across its strip zone
+# to their tracks and on to the tie, and its gate pads reach its gate zone
+# below. The VIN and VSS tracks take the rails to the capacitors.
+set plan {
+    tie  T0   VIN
+    zone P1S  {VIN UPTAIL DOWNTAIL LOCKDOWN LOCKUP UPGATE GATE}
+    row  P1   {P1S P1G}
+    zone P1G  {UPGATE LOCKUP VBP}
+    tie  T1   VIN
+    gap  2.0  {}
+    tie  U0   UPTAIL
+    zone Q1S  {UPTAIL UPSENSE UPCOMPARE}
+    row  Q1   {Q1S Q1G}
+    zone Q1G  {FILTERED VREF}
+    gap  2.0  {}
+    tie  D0   DOWNTAIL
+    zone Q2S  {DOWNTAIL DOWN DOWNREF SIGN}
+    row  Q2   {Q2S Q2G}
+    zone Q2G  {VREF FB}
+    gap  2.0  {}
+    tie  S0   VSS
+    zone N1S  {UPSENSE UPCOMPARE}
+    row  N1   {N1S N1G}
+    zone N1G  {UPSENSE}
+    tie  S1   VSS
+    zone N2S  {DOWN DOWNREF SIGN GATE UPGATE UPCOMPARE LOCKUP}
+    row  N2   {N2S N2G}
+    zone N2G  {DOWNREF DOWN UPCOMPARE SIGN HOLD LOCKDOWN}
+    tie  S2   VSS
+    zone N3S  {VSS LOCKDOWN DOWN}
+    row  N3   {N3S N3G}
+    zone N3G  {VBN}
+    tie  S3   VSS
+    zone RZ   {FILTERCAP LOCKUP LOCKDOWN VSS VIN FILTERED FB}
+}
+
+# Metal3 risers in a channel right of the rows, in this order from the left.
+# GATE takes the first, away from the capacitors' tracks.
+set riser_order {
+    GATE UPGATE LOCKUP LOCKDOWN UPTAIL DOWNTAIL UPSENSE UPCOMPARE DOWN
+    DOWNREF SIGN VREF FILTERED FB VIN VSS
+}
+set riser_pitch 0.8
+
+# Metal2 tracks of 0.3 um at a 0.6 um pitch, so no line is wide
+set track_pitch 0.6
+
+# Slot width beyond the gate length, 0.52 um between diffusions
+set slot_margin 1.4
+
+# Rail ladders, metal1 joining the tie lines of VIN and of VSS at the left
+set ladder_x -1.2
+
+cellname create ldo_slew
+load ldo_slew
+
+# ---------------------------------------------------------------------------
+# Drawing helpers
+# ---------------------------------------------------------------------------
+
+proc area {layer x1 y1 x2 y2} {
+    rect $layer [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+}
+
+# One 0.19 um cut in a 0.2 um square. The caller draws both metals.
+proc via {layer x y} {
+    square $layer $x $y 0.2
+}
+
+proc name_label {name layer x y} {
+    box values [snap [expr {$x - 0.05}]]um [snap [expr {$y - 0.05}]]um \
+        [snap [expr {$x + 0.05}]]um [snap [expr {$y + 0.05}]]um
+    label $name c $layer
+}
+
+# Tie line of 0.16 um contacts in 0.3 um of implant under 0.6 um of metal1
+proc tie_line {contact diffusion x1 x2 y} {
+    rect m1 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    rect $diffusion [expr {$x1 + 0.1}] [expr {$y - 0.15}] [expr {$x2 - 0.1}] [expr {$y + 0.15}]
+    rect $contact [expr {$x1 + 0.17}] [expr {$y - 0.08}] [expr {$x2 - 0.17}] [expr {$y + 0.08}]
+}
+
+set finger_cells [dict create]
+proc finger_cell {model width length} {
+    global finger_cells
+    set key [list $model $width $length]
+    if {![dict exists $finger_cells $key]} {
+        dict set finger_cells $key [magic::gencell_makecell sg13g2::$model \
+            w $width l $length topc 0 botc 1 nf 1 m 1 guard 0 \
+            viasrc 0 viadrn 0 viagate 0]
+    }
+    return [dict get $finger_cells $key]
+}
+
+# Connections to draw as tracks: zone, net -> x of each via
+set links [dict create]
+proc link {zone net x} {
+    global links
+    dict lappend links [list $zone $net] $x
+}
+
+# ---------------------------------------------------------------------------
+# Vertical positions
+# ---------------------------------------------------------------------------
+
+proc row_width {row} {
+    global rows devices
+    set widest 0
+    foreach slot [lindex [dict get $rows $row] 1] {
+        if {$slot ne "dummy"} {
+            set widest [expr {max($widest, [dict get $devices $slot width])}]
+        }
+    }
+    return $widest
+}
+
+set cursor    0.0
+set ties      [dict create]
+set track_y   [dict create]
+set row_pad   [dict create]
+set row_tie   [dict create]
+set plan_rows [dict create]
+set last_tie  {}
+foreach {kind name value} $plan {
+    switch $kind {
+        tie {
+            set y [expr {$cursor - 0.65}]
+            dict set ties $name [list $value $y]
+            set last_tie $name
+            set cursor [expr {$y - 0.65}]
+        }
+        zone {
+            set index 0
+            foreach net $value {
+                dict set track_y $name $net [expr {$cursor - 0.15 - $index * $track_pitch}]
+                incr index
+            }
+            set cursor [expr {$cursor - 0.3 - ($index - 1) * $track_pitch}]
+        }
+        row {
+            set pad [expr {$cursor - 0.3 - ([row_width $name] + 0.23)}]
+            set cursor [expr {$pad - 0.35}]
+            dict set row_tie $name $last_tie
+            dict set row_pad $name $pad
+            dict set plan_rows $name $value
+        }
+        gap {
+            set cursor [expr {$cursor - $name}]
+        }
+    }
+}
+set mos_bottom $cursor
+
+# ---------------------------------------------------------------------------
+# Rows
+# ---------------------------------------------------------------------------
+
+set row_extent [dict create]
+set devices_placed [dict create]
+foreach {row spec} $rows {
+    lassign $spec well slots
+    lassign [dict get $plan_rows $row] strip_zone gate_zone
+    set pad [dict get $row_pad $row]
+    lassign [dict get $ties [dict get $row_tie $row]] tie_net tie_y
+    if {$tie_net ne $well} {error "$row: its tie is $tie_net, not $well"}
+
+    set dummy_device [lindex $slots [lsearch -not -exact $slots dummy]]
+    set left 0.0
+    foreach slot $slots {
+        if {$slot eq "dummy"} {
+            set device [dict get $devices $dummy_device]
+            set nets [list $well $well $well $well]
+        } else {
+            set device [dict get $devices $slot]
+            set nets [dict get $device nets]
+            dict incr devices_placed $slot
+            if {[lindex $nets 3] ne $well} {
+                error "$slot has its bulk on [lindex $nets 3], but row $row is in $well"
+            }
+        }
+        set width  [dict get $device width]
+        set length [dict get $device length]
+        set x [expr {$left + ($length + $slot_margin) / 2.0}]
+        set left [expr {$left + $length + $slot_margin}]
+        lassign $nets drain gate source
+
+        # Offsets follow the generator's drawing, as in ldo_ea
+        set y0 [expr {$pad + $width / 2.0 + 0.205}]
+        place [finger_cell [dict get $device model] $width $length] $x $y0
+        set strip_dx   [expr {$length / 2.0 + 0.19}]
+        set pad_half   [expr {$length / 2.0 - 0.02}]
+        set strip_end  [expr {$y0 + $width / 2.0 + 0.025}]
+        set strip_gate [expr {$y0 - $width / 2.0 + 0.165}]
+        set pad_inner  [expr {$pad + 0.16}]
+
+        # Drain on the left strip, source on the right
+        foreach net [list $drain $source] sx [list [expr {$x - $strip_dx}] [expr {$x + $strip_dx}]] {
+            set target {}
+            if {[dict exists $track_y $strip_zone $net]} {
+                set target [dict get $track_y $strip_zone $net]
+                via via1 $sx $target
+                link $strip_zone $net $sx
+            }
+            if {$net eq $well} {
+                set end $tie_y
+            } elseif {$target ne ""} {
+                set end [expr {$target + 0.15}]
+            } else {
+                error "$row: no track for $net in $strip_zone"
+            }
+            area m1 [expr {$sx - 0.13}] $strip_end [expr {$sx + 0.13}] $end
+        }
+
+        # Gate, to its track or, on a dummy, across to the drain strip
+        if {$slot eq "dummy"} {
+            set sx [expr {$x - $strip_dx}]
+            area m1 [expr {$sx - 0.13}] $pad [expr {$x - $pad_half + 0.08}] $pad_inner
+            area m1 [expr {$sx - 0.13}] $pad [expr {$sx + 0.13}] $strip_gate
+        } else {
+            if {![dict exists $track_y $gate_zone $gate]} {
+                error "$row: no track for $gate in $gate_zone"
+            }
+            set target [dict get $track_y $gate_zone $gate]
+            via via1 $x $target
+            link $gate_zone $gate $x
+            area m1 [expr {$x - 0.13}] $pad_inner [expr {$x + 0.13}] [expr {$target - 0.15}]
+        }
+    }
+    dict set row_extent $row $left
+}
+
+dict for {name device} $devices {
+    set placed [expr {[dict exists $devices_placed $name] ? [dict get $devices_placed $name] : 0}]
+    if {$placed != 1} {
+        error "$name is placed $placed times"
+    }
+}
+set rows_right [tcl::mathfunc::max {*}[dict values $row_extent]]
+
+# ---------------------------------------------------------------------------
+# Ties, ladder and wells
+# ---------------------------------------------------------------------------
+
+dict for {tie spec} $ties {
+    lassign $spec net y
+    if {$net eq "VSS"} {
+        tie_line hvpsc hvpsd [expr {$ladder_x - 0.3}] [expr {$rows_right + 0.6}] $y
+    } else {
+        tie_line hvnsc hvnsd [expr {$ladder_x - 0.3}] [expr {$rows_right + 0.6}] $y
+    }
+}
+foreach {first last} {T0 T1 S0 S3} {
+    rect m1 [expr {$ladder_x - 0.3}] [lindex [dict get $ties $last] 1] \
+        [expr {$ladder_x + 0.3}] [lindex [dict get $ties $first] 1]
+}
+
+# One n-well a row, 0.85 um beyond its ties, or 0.32 um below the pad line
+# where the generator's own well ends
+foreach {row tie foot} {P1 T0 T1 Q1 U0 {} Q2 D0 {}} {
+    set top [expr {[lindex [dict get $ties $tie] 1] + 0.85}]
+    if {$foot eq ""} {
+        set bottom [expr {[dict get $row_pad $row] - 0.32}]
+    } else {
+        set bottom [expr {[lindex [dict get $ties $foot] 1] - 0.85}]
+    }
+    rect nwell [expr {$ladder_x - 0.9}] $bottom [expr {$rows_right + 1.2}] $top
+}
+
+# ---------------------------------------------------------------------------
+# Resistors
+# ---------------------------------------------------------------------------
+
+# Both lie along x under the tracks, the longer one lowest, so that the
+# head lines of the upper one cross no body
+proc place_turned {cell x y} {
+    box values 0 0 0 0
+    getcell $cell 90 child 0 0 parent [snap $x]um [snap $y]um
+}
+
+proc resistor_cell {model width length} {
+    return [magic::gencell_makecell sg13g2::$model w $width l $length \
+        m 1 nx 1 bar 0 guard 0 vias 0 doports 0]
+}
+
+set rz_bottom [expr {[dict get $track_y RZ FB] - 0.15}]
+set resistor_y [expr {$rz_bottom - 2.0}]
+set heads {}
+dict for {name spec} $resistors {
+    lappend heads [list $name {*}$spec]
+}
+set order [lsort -index 4 -real $heads]
+set y $resistor_y
+set centre_x 40.0
+foreach entry $order {
+    lassign $entry name model nets width length
+    if {$length > 100} {set centre_x [expr {$length / 2.0 + 0.6}]}
+    place_turned [resistor_cell $model $width $length] $centre_x $y
+    foreach net $nets sign {-1 1} {
+        set hx [expr {$centre_x + $sign * ($length / 2.0 + 0.28)}]
+        rect m1 [expr {$hx - 0.24}] [expr {$y - 0.23}] [expr {$hx + 0.24}] [expr {$y + 0.23}]
+        set target [dict get $track_y RZ $net]
+        via via1 $hx $target
+        link RZ $net $hx
+        area m1 [expr {$hx - 0.13}] $y [expr {$hx + 0.13}] [expr {$target + 0.15}]
+    }
+    set resistor_bottom [expr {$y - $width / 2.0}]
+    set y [expr {$y - 2.0}]
+}
+
+# ---------------------------------------------------------------------------
+# Riser positions
+# ---------------------------------------------------------------------------
+
+set risers [dict create]
+set index 0
+foreach net $riser_order {
+    dict set risers $net [expr {$rows_right + 2.0 + $index * $riser_pitch}]
+    incr index
+}
+set channel_right [expr {$rows_right + 2.0 + ($index - 1) * $riser_pitch}]
+
+# ---------------------------------------------------------------------------
+# Capacitors
+# ---------------------------------------------------------------------------
+
+# Each MIM stands right of the risers, above the tracks, with its bottom
+# plate on the rail. Its two stacks below the plate step up one level each
+# 0.5 um, as in ldo_miller, from metal3 lines that drop to the tracks: the
+# top plate through TopVia1 on a metal5 pad at the left, the bottom plate
+# through via4 on a metal5 tab at the right, 2 um from the MIM.
+proc mim {top_net bottom_net size x y} {
+    global track_y
+    lassign [mim_array 1 $size $size $x $y] top_left top_bottom top_right top_top
+    set plate_bottom [expr {$top_bottom - 0.8}]
+
+    # top plate
+    set sx [expr {$x - $size / 2.0 + 0.5}]
+    set sy [expr {$plate_bottom - 1.5}]
+    via via3 $sx $sy
+    rect m4 [expr {$sx - 0.15}] [expr {$sy - 0.15}] [expr {$sx + 0.65}] [expr {$sy + 0.15}]
+    via via4 [expr {$sx + 0.5}] $sy
+    rect m5 [expr {$sx + 0.35}] [expr {$sy - 0.41}] [expr {$sx + 1.91}] [expr {$sy + 0.41}]
+    square via5 [expr {$sx + 1.5}] $sy 0.62
+    rect m6 [expr {$sx + 0.68}] [expr {$sy - 0.82}] [expr {$sx + 2.32}] [expr {$top_bottom + 0.5}]
+    drop_line $top_net $sx $sy
+
+    # bottom plate
+    set bx [expr {$x + $size / 2.0 - 1.5}]
+    rect m5 [expr {$bx - 0.3}] [expr {$sy - 0.3}] [expr {$bx + 0.6}] $plate_bottom
+    via via4 [expr {$bx + 0.3}] $sy
+    rect m4 [expr {$bx - 0.35}] [expr {$sy - 0.15}] [expr {$bx + 0.45}] [expr {$sy + 0.15}]
+    via via3 [expr {$bx - 0.2}] $sy
+    drop_line $bottom_net [expr {$bx - 0.2}] $sy
+    return [expr {$plate_bottom}]
+}
+
+# Metal3 from a stack down to the net's track
+proc drop_line {net x y} {
+    global track_y
+    set target [dict get $track_y RZ $net]
+    via via2 $x $target
+    link RZ $net $x
+    area m3 [expr {$x - 0.15}] [expr {$target - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+set rz_top [expr {[dict get $track_y RZ FILTERCAP] + 0.15}]
+set cap_x [expr {$channel_right + 3.0}]
+foreach name [lsort [dict keys $capacitors]] {
+    lassign [dict get $capacitors $name] nets size
+    lassign $nets top_net bottom_net
+    set half [expr {$size / 2.0 + 0.6}]
+    set cap_x [expr {$cap_x + $half}]
+    mim $top_net $bottom_net $size $cap_x [expr {$rz_top + 3.5 + $half}]
+    set cap_x [expr {$cap_x + $half + 3.0}]
+}
+
+# ---------------------------------------------------------------------------
+# Risers and tracks
+# ---------------------------------------------------------------------------
+
+set net_zones [dict create]
+dict for {key positions} $links {
+    lassign $key zone net
+    dict lappend net_zones $net $zone
+}
+dict for {net zones} $net_zones {
+    if {[llength $zones] > 1 && ![dict exists $risers $net]} {
+        error "$net is in zones $zones and has no riser"
+    }
+}
+set riser_ends [dict create]
+dict for {net x} $risers {
+    if {![dict exists $net_zones $net] || [llength [dict get $net_zones $net]] < 2} {
+        error "riser $net joins fewer than two zones"
+    }
+    set ys {}
+    foreach zone [dict get $net_zones $net] {
+        set y [dict get $track_y $zone $net]
+        via via2 $x $y
+        link $zone $net $x
+        lappend ys $y
+    }
+    set low  [tcl::mathfunc::min {*}$ys]
+    set high [tcl::mathfunc::max {*}$ys]
+    rect m3 [expr {$x - 0.1}] [expr {$low - 0.15}] [expr {$x + 0.1}] [expr {$high + 0.15}]
+    dict set riser_ends $net [list $low $high]
+}
+
+set track_extent [dict create]
+dict for {key positions} $links {
+    lassign $key zone net
+    set y  [dict get $track_y $zone $net]
+    set x1 [expr {[tcl::mathfunc::min {*}$positions] - 0.15}]
+    set x2 [expr {[tcl::mathfunc::max {*}$positions] + 0.15}]
+    rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    dict set track_extent $zone $net [list $x1 $x2 $y]
+}
+dict for {zone nets} $track_y {
+    dict for {net y} $nets {
+        if {![dict exists $track_extent $zone $net]} {
+            error "track $net of $zone has no connection"
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Labels
+# ---------------------------------------------------------------------------
+
+proc track_point {zone net} {
+    global track_extent
+    lassign [dict get $track_extent $zone $net] x1 x2 y
+    return [list [expr {$x1 + 0.15}] $y]
+}
+
+# Ports, in the schematic's order
+set index 1
+foreach {name layer where} {
+    VIN  m1 T0
+    VSS  m1 S3
+    FB   m3 riser
+    VREF m3 riser
+    GATE m3 riser
+    VBP  m2 P1G
+    VBN  m2 N3G
+    HOLD m2 N2G
+} {
+    if {$where eq "riser"} {
+        set x [dict get $risers $name]
+        lassign [dict get $riser_ends $name] low high
+        set y [expr {($low + $high) / 2.0}]
+    } elseif {[dict exists $ties $where]} {
+        set x [expr {$ladder_x + 0.6}]
+        set y [lindex [dict get $ties $where] 1]
+    } else {
+        lassign [track_point $where $name] x y
+    }
+    port_label $name $layer $x $y $index
+    incr index
+}
+
+# Inner nets keep their schematic names in the extracted netlist
+foreach name {UPTAIL DOWNTAIL UPGATE LOCKUP LOCKDOWN UPSENSE UPCOMPARE DOWN DOWNREF SIGN FILTERED} {
+    lassign [dict get $riser_ends $name] low high
+    name_label $name m3 [dict get $risers $name] [expr {($low + $high) / 2.0}]
+}
+lassign [track_point RZ FILTERCAP] x y
+name_label FILTERCAP m2 $x $y
+
+# ---------------------------------------------------------------------------
+# Output
+# ---------------------------------------------------------------------------
+
+select top cell
+gds write $gds_file
+quit -noprompt
