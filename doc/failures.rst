@@ -474,3 +474,55 @@ error, "vector dc_gain_db is not available", and gave no figure. The output
 resistance was computed after the second AC run, which opens a plot of its
 own, from the gain measured in the first. The bench now names the first
 run's value as ``ac1.dc_gain_db``.
+
+21 Output foot of the slew drive beyond its n-tap
+=================================================
+
+The first DRC of ldo_slew (``signoff run signoff/ldo_slew.toml --only
+drc,lvs`` on the working tree that became the commit adding the drawn
+block) failed LU.a eight times at the lower end of row P1. XMPO is one
+finger 16 um wide, so its P+ reached 21 um below the only VIN tie line
+above the row. A second VIN tie line now runs under the row's gate zone,
+inside the same well and joined to the first by a metal1 ladder.
+
+22 Release peak raised by the slew drive's wiring
+=================================================
+
+In the first drawn ldo_slew the risers stood right of the widest row, the
+55 um row of bleed devices, at a 0.8 um pitch. Every track of the upper
+rows crossed about 40 um of empty space to reach them, and the block
+carried 485 fF of wiring, with 64.8 fF on DOWN, 61.8 fF on LOCKDOWN,
+60.4 fF on LOCKUP and 53.4 fF on UPGATE, of which 17.2 fF went to GATE.
+The loadstep bench at tt (``signoff sim signoff/cahoot_rail.toml
+loadstep --corner tt`` on the same working tree) then gave a release peak
+of 1.3330 V with 200 pF, above the 1.32 V row, where the schematic drive
+gives 1.3008 V at 50 pF and 1.2929 V at 200 pF. The results of the
+changes tried are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Layout
+     - Wiring
+     - Release peak, worst
+     - Undershoot, worst
+   * - risers right of all rows, 0.8 um pitch
+     - 485 fF
+     - 1.3330 V
+     - 189.0 mV
+   * - the same at 1.6 um, moving nodes between quiet ones
+     - not taken
+     - 1.3308 V
+     - 189.3 mV
+   * - channel right of the upper rows, crossing N2 and N3 on metal3
+     - 383 fF
+     - 1.3092 V
+     - 185.2 mV
+   * - schematic
+     -
+     - 1.3008 V
+     - 167.5 mV
+
+The last layout is the committed one. Its undershoot stays 18 mV above the
+schematic's, which is not traced further.

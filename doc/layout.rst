@@ -8,8 +8,9 @@ the kit's own generators (rppd, sg13_hv_nmos and sg13_hv_pmos) and wires them
 on metal1 to metal3. ``make layout`` runs every script in layout/ and writes
 build/gds/CELL.gds. ``make build`` depends on it, so CI draws the block from
 source on every run. The compensation blocks ldo_miller and ldo_feedforward
-(sections 8 to 10), the bias block ldo_bias (section 11) and the error
-amplifier ldo_ea (section 12) are drawn in the same way.
+(sections 8 to 10), the bias block ldo_bias (section 11), the error
+amplifier ldo_ea (section 12) and the slew drive ldo_slew (section 14) are
+drawn in the same way.
 
 .. image:: ldo_divider_layout.png
    :alt: ldo_divider layout, 257 um by 48 um
@@ -949,7 +950,199 @@ the load devices' nodes find their nets, and met their rows. The other
 corners, the crossings and mismatch samples have not been run with the
 drawn amplifier.
 
-14 Not done
+14 Slew drive
+=============
+
+ldo_slew holds the slew-enhancement drive on GATE and is drawn by
+``layout/ldo_slew.tcl``. The script follows ldo_ea. It reads every MOS,
+resistor and MIM of cells/ldo_slew.spice, draws each from the kit's
+generators at its schematic size, and stops with an error when a device is
+placed twice or not at all, has more than one finger, is bent, or has its
+bulk off the well of its row. Slots are as wide as their gate length plus
+1.4 um, so the 40 um and 12 um bleed devices share a row with nothing else.
+
+.. image:: ldo_slew_layout.png
+   :alt: ldo_slew layout, 195.3 um by 91.3 um
+
+The block measures 195.3 um by 91.3 um (17,838 um2 as LVS reports it). Its
+width is set by XRF3, which is drawn straight as the schematic gives it
+(0.5 um by 192 um, ``b=0``). The rows, from top to bottom, are given in the
+following table. D marks a dummy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 74
+
+   * - Row
+     - Well
+     - Devices, left to right
+   * - P1
+     - NWell, VIN
+     - tails XMTU and XMTD, XMPD, XMPO, XMSU, XMLU, XMPB, XMKU
+   * - Q1
+     - NWell, UPTAIL
+     - D XMFU XMRU D, the pull-up pair
+   * - Q2
+     - NWell, DOWNTAIL
+     - D XMFB XMRB XMFS D, the pull-down pair with its FB side split
+       around the VREF side
+   * - N1
+     - substrate
+     - D XMFD XMFC D, the pull-up mirror
+   * - N2
+     - substrate
+     - D XMRC XMRD XMSC D, the pull-down mirror, then XMDO, XMEC, XMED,
+       XMDD, XMSD, XMCX, XMHU, XMHD and XMLD
+   * - N3
+     - substrate
+     - bleeds XMKD and XMDB
+
+Each pair and mirror stands side by side between two dummies of its first
+device's size, whose terminals all lie on the well net, so LVS drops the
+eight dummies. Every device keeps its schematic W and L as one finger, with
+its drain on the left. The wiring is that of ldo_ea: metal1 strips to a
+zone of metal2 tracks above each row, gate lines to a zone below it, tie
+lines above each row and metal3 risers joining a net's tracks. The risers
+stand at a 1.6 um pitch right of rows P1 to N1 and cross N2 and N3 on
+metal3. GATE, UPGATE, LOCKUP, LOCKDOWN and DOWN each have a quiet riser
+(VSS, VREF, VIN, UPTAIL or DOWNTAIL) on at least one side.
+
+XRF1 (rhigh, 0.5 um by 68 um) and XRF3 (rppd) lie along x under a bottom
+zone of metal2 tracks, each with ``bar 0``, and their heads rise on metal1
+to those tracks. Magic writes rhigh without EXTBlock and nSD, so
+``scripts/gds_extblock.py`` adds both over a rhigh cell's pSD. The three
+MIMs (XCF of 26 um, XCKD and XCKU of 8 um) stand right of the risers, each
+drawn as in ldo_miller with its bottom plate on VSS or, for XCKU, on VIN.
+Two staggered via stacks under each plate drop on metal3 to the bottom
+zone, and the via4 on the bottom plate's tab keeps 2.1 um from the MIM.
+
+The VIN well has a second tie line below the gate zone of P1, so the foot
+of the 16 um XMPO lies within 20 um of an n-tap (LU.a). Four substrate tie
+lines run above, between and below the NMOS rows and are joined by a
+metal1 ladder at the left, so every N+ area lies within 20 um of a
+substrate tie (LU.b). Metal2 and metal3 lines are at most 0.3 um wide, and
+the 0.6 um tie lines keep the spacing of ldo_ea.
+
+The ports are labelled in the top cell as given in the following table.
+UPTAIL, DOWNTAIL, UPGATE, LOCKUP, LOCKDOWN, UPSENSE, UPCOMPARE, DOWN,
+DOWNREF, SIGN, FILTERED and FILTERCAP carry labels too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Port
+     - Layer
+     - Place
+   * - VIN
+     - metal1
+     - top tie line
+   * - VSS
+     - metal1
+     - lowest substrate tie line
+   * - FB, VREF, GATE
+     - metal3
+     - their risers
+   * - VBP
+     - metal2
+     - track under P1
+   * - VBN
+     - metal2
+     - track under N3
+   * - HOLD
+     - metal2
+     - track under N2
+
+15 Verification of the slew drive
+=================================
+
+``benches/slew.sp`` runs the drive alone. Kit devices at the sizes of
+ldo_bias's VBP and VBN diodes, fed with their nominal 2.5 uA, give the
+bias, HOLD is low and GATE is held 0.6 V below VIN. FB is swept from 100 mV
+below VREF to 100 mV above it. The bench prints the FB - VREF at which the
+pull-up reaches 1 uA (up_edge_mv) and at which the pull-down reaches 1 uA
+(down_edge_mv). It prints no edge when the drive carries 1 uA or more at
+FB = VREF, or for a side that does not reach 1 uA at the end of the sweep.
+``tests/test_bench_slew.tcl`` checks it on a stand-in of known dead zone
+and transconductance.
+
+The results of ``signoff run signoff/ldo_slew.toml -j 2``, on the working
+tree that became the commit adding this section, whose verdict was SIGNOFF
+PASS, are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Check
+     - Result
+   * - drc
+     - no error in the kit's KLayout deck (density and antenna rules are
+       not run)
+   * - lvs
+     - 34 devices and 8 ports match, with the eight dummies dropped
+   * - pex
+     - 383 fF and no resistance. LOCKDOWN has 43.7 fF, LOCKUP 43.0 fF,
+       DOWN 43.2 fF, UPGATE 28.5 fF, FB 21.7 fF and GATE 18.3 fF.
+   * - slew_up_edge
+     - 12.08 mV at tt, 9.82 mV at ss_cold and 15.53 mV at ff_hot, against
+       7.5 mV to 19 mV
+   * - slew_down_edge
+     - -41.81 mV at tt, -39.36 mV at ss_cold and -50.47 mV at ff_hot,
+       against -61 mV to -31 mV
+   * - lu_b, wide_space
+     - 0 and 0
+
+The edges are DC figures and equal those of the schematic to the last
+digit printed, since only capacitance is extracted. The regulator benches
+simulate the drawn drive beside the other drawn blocks. The results at tt
+of ``signoff sim signoff/cahoot_rail.toml`` for the loadstep and loop
+benches, beside the same runs with the schematic of ldo_slew, are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure at tt
+     - Drawn drive
+     - Schematic drive
+     - Limit
+   * - undershoot, worst of 50 and 200 pF
+     - 185.2 mV
+     - 167.5 mV
+     - at most 300 mV
+   * - release peak, worst
+     - 1.3092 V
+     - 1.3008 V
+     - at most 1.32 V
+   * - settling, worst
+     - 1.56 us
+     - 1.50 us
+     - at most 5 us
+   * - phase margin, worst (0 mA, 200 pF)
+     - 47.40 deg
+     - 47.46 deg
+     - at least 45 deg
+   * - phase margin, best (10 mA, 50 pF)
+     - 95.75 deg
+     - 94.62 deg
+     -
+   * - gain margin, least (10 mA, 50 pF)
+     - 11.24 dB
+     - 11.08 dB
+     -
+   * - peak of 1/(1+T), highest
+     - 4.79 dB
+     - 4.79 dB
+     -
+
+The undershoot_stretch row (at most 150 mV) is missed in both runs. The
+drawn drive adds 18 mV of undershoot, which section 22 of the failures
+document follows. The other corners, the crossings and mismatch samples
+have not been run with the drawn drive.
+
+16 Not done
 ===========
 
 Wire resistance is not extracted, and the strap figures of section 2 are

@@ -74,7 +74,7 @@ set rows {
 # below. The VIN and VSS tracks take the rails to the capacitors.
 set plan {
     tie  T0   VIN
-    zone P1S  {VIN UPTAIL DOWNTAIL LOCKDOWN LOCKUP UPGATE GATE}
+    zone P1S  {UPGATE UPTAIL GATE DOWNTAIL LOCKUP VIN LOCKDOWN}
     row  P1   {P1S P1G}
     zone P1G  {UPGATE LOCKUP VBP}
     tie  T1   VIN
@@ -102,16 +102,17 @@ set plan {
     row  N3   {N3S N3G}
     zone N3G  {VBN}
     tie  S3   VSS
-    zone RZ   {FILTERCAP LOCKUP LOCKDOWN VSS VIN FILTERED FB}
+    zone RZ   {FILTERCAP LOCKUP VIN LOCKDOWN VSS FILTERED FB}
 }
 
-# Metal3 risers in a channel right of the rows, in this order from the left.
-# GATE takes the first, away from the capacitors' tracks.
+# Metal3 risers in a channel right of the upper rows, in this order from the
+# left. The slew drive's inner nodes carry microamps, so each riser of a
+# moving node lies between quiet ones at a 1.6 um pitch.
 set riser_order {
-    GATE UPGATE LOCKUP LOCKDOWN UPTAIL DOWNTAIL UPSENSE UPCOMPARE DOWN
-    DOWNREF SIGN VREF FILTERED FB VIN VSS
+    GATE VSS UPGATE VREF LOCKUP VIN LOCKDOWN UPTAIL DOWN DOWNTAIL
+    UPCOMPARE FILTERED UPSENSE FB DOWNREF SIGN
 }
-set riser_pitch 0.8
+set riser_pitch 1.6
 
 # Metal2 tracks of 0.3 um at a 0.6 um pitch, so no line is wide
 set track_pitch 0.6
@@ -221,7 +222,6 @@ foreach {kind name value} $plan {
         }
     }
 }
-set mos_bottom $cursor
 
 # ---------------------------------------------------------------------------
 # Rows
@@ -310,15 +310,18 @@ dict for {name device} $devices {
 set rows_right [tcl::mathfunc::max {*}[dict values $row_extent]]
 
 # ---------------------------------------------------------------------------
-# Ties, ladder and wells
+# Ties, ladders and wells
 # ---------------------------------------------------------------------------
 
+# Each tie line spans the row that it serves, or the row above it
+set tie_rows {T0 P1 T1 P1 U0 Q1 D0 Q2 S0 N1 S1 N2 S2 N3 S3 N3}
 dict for {tie spec} $ties {
     lassign $spec net y
+    set right [expr {[dict get $row_extent [dict get $tie_rows $tie]] + 0.6}]
     if {$net eq "VSS"} {
-        tie_line hvpsc hvpsd [expr {$ladder_x - 0.3}] [expr {$rows_right + 0.6}] $y
+        tie_line hvpsc hvpsd [expr {$ladder_x - 0.3}] $right $y
     } else {
-        tie_line hvnsc hvnsd [expr {$ladder_x - 0.3}] [expr {$rows_right + 0.6}] $y
+        tie_line hvnsc hvnsd [expr {$ladder_x - 0.3}] $right $y
     }
 }
 foreach {first last} {T0 T1 S0 S3} {
@@ -335,7 +338,7 @@ foreach {row tie foot} {P1 T0 T1 Q1 U0 {} Q2 D0 {}} {
     } else {
         set bottom [expr {[lindex [dict get $ties $foot] 1] - 0.85}]
     }
-    rect nwell [expr {$ladder_x - 0.9}] $bottom [expr {$rows_right + 1.2}] $top
+    rect nwell [expr {$ladder_x - 0.9}] $bottom [expr {[dict get $row_extent $row] + 1.2}] $top
 }
 
 # ---------------------------------------------------------------------------
@@ -375,7 +378,6 @@ foreach entry $order {
         link RZ $net $hx
         area m1 [expr {$hx - 0.13}] $y [expr {$hx + 0.13}] [expr {$target + 0.15}]
     }
-    set resistor_bottom [expr {$y - $width / 2.0}]
     set y [expr {$y - 2.0}]
 }
 
@@ -383,13 +385,17 @@ foreach entry $order {
 # Riser positions
 # ---------------------------------------------------------------------------
 
+# The channel starts right of the upper rows and crosses N2 and N3 on
+# metal3, which those rows leave free
+set channel_left [expr {2.0 + max([dict get $row_extent P1], [dict get $row_extent Q1],
+    [dict get $row_extent Q2], [dict get $row_extent N1])}]
 set risers [dict create]
 set index 0
 foreach net $riser_order {
-    dict set risers $net [expr {$rows_right + 2.0 + $index * $riser_pitch}]
+    dict set risers $net [expr {$channel_left + $index * $riser_pitch}]
     incr index
 }
-set channel_right [expr {$rows_right + 2.0 + ($index - 1) * $riser_pitch}]
+set channel_right [expr {max($channel_left + ($index - 1) * $riser_pitch, $rows_right)}]
 
 # ---------------------------------------------------------------------------
 # Capacitors
