@@ -118,7 +118,8 @@ mismatch: build
 	    signoff sim $(CONFIG) $$bench --corner $$corner $$options $$samples -j $(JOBS) \
 	        > build/mismatch/$$bench.$$corner.log 2>&1 || true; \
 	    tclsh scripts/mismatch_table.tcl build/signoff/cahoot_rail.sim.$$bench/spec $$bench "$$corner*" \
-	        | tee -a build/mismatch/table.txt; \
+	        > build/mismatch/$$bench.$$corner.table; \
+	    cat build/mismatch/$$bench.$$corner.table | tee -a build/mismatch/table.txt; \
 	done
 
 clean:

@@ -296,3 +296,163 @@ layout.
        figures with their conditions.
      - datasheet (pending item datasheet)
      - Not rerun.
+
+5 Review of the planned slew path
+=================================
+
+The slew path that case 11 calls for was read as a plan, by hand numbers
+and without simulation, before it was built. The three cases below each
+gave a rule of the leaf ldo_slew.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 25 18 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Figure
+   * - 15
+     - A slew path fed from VOUT into GATE gets none of the Cff lead, so
+       each 1 uS of idle transconductance costs about a degree of phase
+       margin at zero load.
+     - high
+     - The output devices of ldo_slew are cut off inside the window. Their
+       gates sit at the rails until FB leaves the window, set by a mirror
+       ratio of 1.15 to 1.2 in each comparator.
+     - own rows slew_idle_gm (every corner, 0 and 10 mA) and
+       slew_idle_gm_samples (30 samples at ff_hot); loop and psrr with the
+       leaf attached
+     - IDLE_FIGURE
+   * - 16
+     - A path that senses only the rate of VOUT opposes every intended
+       rise, in start-up and in recovery.
+     - high
+     - Each direction compares FB with VREF, so the pull-up acts only above
+       the window and the pull-down only below it. HOLD shorts both
+       comparators' outputs while asserted.
+     - startup, loadstep and release_peak at every corner
+     - RELEASE_FIGURE
+   * - 17
+     - A path sized for 25 uA at 100 mV at 125 C is about 46 times stronger
+       at -40 C and rings while engaged, where the gain margin is 9.3 dB.
+     - medium
+     - Each output copies the excess current of a comparator whose tail
+       is four fifths of a reference unit, so its drive follows nUt/R and is
+       limited by the tail. Each direction also locks the other out for
+       about half a microsecond after it acts.
+     - own rows repeat_peak, repeat_undershoot, repeat_ringing_heavy and
+       repeat_ringing_light (loadrepeat at ss, -40 C, 1.98 V)
+     - REPEAT_FIGURE
+
+6 Review of the start-up hold and the slew path
+===============================================
+
+The start-up hold with three conditions and the level-triggered slew path
+were described in a page and read by one more reviewer, who saw only the
+specification and the plan and had no part in either. The reviewer worked
+by hand numbers, with device constants assumed where the plan gives none.
+The cases, and what was done with each, are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 25 18 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Figure
+   * - 18
+     - A fixed slew current with no proportional region turns the pass
+       device fully off on a release at 0.1 mA, so the output would hunt
+       between the window's edges.
+     - high
+     - The output current is the comparator's excess current times a
+       mirror ratio, so it grows with the error beyond the window. Each
+       direction locks the other out for about half a microsecond, and the
+       pull-up senses FB through a lag-lead filter.
+     - repeat_ringing_light (output at 0.1 mA from 5 us after the last of
+       several edges) and release_peak
+     - RINGING_FIGURE
+   * - 19
+     - Comparator offset can close the window at rest and leave one output
+       on.
+     - medium
+     - Input pairs of 16 um2 and mirrors of 36 um2 each. The pull-up edge
+       sits 10 mV to 16 mV above VREF and the pull-down edge 39 mV to
+       50 mV below it.
+     - the window rows of signoff/ldo_slew.toml at every corner, and
+       slew_idle_gm_samples
+     - Window edges from ``signoff run signoff/ldo_slew.toml``: +12.08 and
+       -41.81 mV at tt, +9.82 and -39.36 mV at ss_cold, +15.53 and
+       -50.47 mV at ff_hot. IDLE_SAMPLES_FIGURE
+   * - 20
+     - HOLD is combinational, so a glitch on RD during a load edge could
+       re-assert it and turn the pass device off at 10 mA.
+     - medium
+     - None in the circuit. The slew outputs are driven from their own
+       comparator tails, so no gate switches on a core bias line. A latch
+       was not added because it gives the operating point two states.
+       A re-asserted hold would show as a collapse of VOUT in the load-step
+       benches.
+     - loadstep and loadrepeat undershoot rows at every corner
+     - UNDERSHOOT_FIGURE
+   * - 21
+     - The VIN comparator has no hysteresis and little margin below
+       1.62 V.
+     - medium
+     - None needed. The comparator has an rppd unit inserted on release,
+       40 mV to 45 mV of hysteresis, and its static threshold is 1.50 V.
+     - hold_threshold of signoff/ldo_bias.toml, hold_release
+     - Release at 1.4966 V to 1.5026 V and return at 1.4566 V to
+       1.4576 V (bias bench at the three corners, ``signoff run
+       signoff/ldo_bias.toml``).
+   * - 22
+     - The hold's new branches and the slew comparators push the
+       quiescent current toward 80 uA.
+     - medium
+     - The IBIAS check sinks 1/16 of a core unit and each slew comparator
+       has a tail of four fifths of a unit.
+     - iq at tt, and iq at ff_hot with mismatch samples
+     - IQ_FIGURE
+   * - 23
+     - Above the Cff pole FB follows VOUT one to one, so the window is
+       three times narrower at the output for fast events.
+     - low
+     - The pull-up senses FB through a lag-lead filter (pole 530 kHz, zero
+       1.6 MHz) that takes the fast part back to a third. The pull-down
+       stays unfiltered, since the undershoot forms within 70 ns.
+     - release_peak, loadrepeat
+     - as for case 18
+   * - 24
+     - The replica shows only that the core runs, not that the tail has
+       headroom to serve FB at 0.40 V.
+     - low
+     - None needed. The replica's input device has its gate at VREF
+       between the tail copy and the sink, so its tail sees the
+       amplifier's headroom, and the hold also waits for VIN to pass
+       1.50 V.
+     - startup rows at ss_cold, with samples
+     - see case 9
+   * - 25
+     - An always-on kick device adds a VIN-dependent current to the core.
+     - low
+     - None needed. The kick source feeds only the KICK node, which the
+       core's sink pulls below the start-up device's threshold once the
+       core runs, so no kick current reaches the core.
+     - loop and psrr at every corner
+     - KICK at 0.06 V at tt (scratch operating point of ldo_bias at
+       e622ff0).
+   * - 26
+     - The IBIAS check passes 0.6 uA, while the PMOS cascode gate VCP is
+       still set by IBIAS, which leaves the load devices short of
+       saturation margin at ff_hot.
+     - low
+     - Not mended. IBIAS is specified at 2 uA, and the rows cover 1 uA to
+       3 uA. Regulation below 1 uA is not claimed.
+     - startup_bias_target at 1 uA and 3 uA at every corner
+     - BIASTARGET_FIGURE
