@@ -526,3 +526,37 @@ changes tried are given in the following table.
 
 The last layout is the committed one. Its undershoot stays 18 mV above the
 schematic's, which is not traced further.
+
+23 Release peak above 1.32 V at ff_hot
+======================================
+
+With every block drawn, ``signoff sim signoff/cahoot_rail.toml loadstep
+--corner ff_hot --at cload=200p`` at commit 3322ad0 (cells as
+committed) gave a release peak of 1.3243 V, against the own row release_peak
+of at most 1.32 V, and 30 mismatch samples of the same bench (``make
+mismatch``) reached 1.3514 V at tt and 1.3375 V at ff_hot. The slew drive
+brought the peak down from 1.40 V to 1.46 V, but the pull-up acts only once
+FB passes the window's upper edge, and the edge moves with the comparator's
+offset. The pull-up output device (16 um) was resized in a scratch copy, with
+the layout redrawn each time, and the same run gave the following peaks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pull-up output width
+     - Release peak at ff_hot, 200 pF (V)
+   * - 8 um
+     - 1.3313
+   * - 12 um
+     - 1.3211
+   * - 16 um (as drawn)
+     - 1.3243
+   * - 24 um
+     - 1.3422
+
+A stronger pull-up rings on the release ramp and a weaker one lets the
+output run further before it acts, so the output device alone cannot bring
+the peak under 1.32 V. The rows release_peak and release_peak_samples stand
+in signoff/pending with these figures. The next lever is a narrower window
+for the pull-up with larger input devices, which keeps its idle margin under
+mismatch.
