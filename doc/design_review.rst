@@ -214,9 +214,10 @@ below about 0.2 V rather than 0.5 V, and the bench comments were corrected.
 The first circuit (commit 60e9aed) was read as netlists and run beyond its
 rows, with mismatch samples, more loads, and load, supply, bias and
 reference events. Every locked row held on the schematic, but the cases in
-the following table failed. Figures name their runs, all on the transistor
-circuit with the blocks drawn at that commit simulated from their extracted
-layout.
+the following table failed. Unless a cell names another run, the figures
+come from the CI run (``.ci/run``) on a clean clone of commit 7047425, with
+every block but the pass device drawn and simulated from its extracted
+layout, and the samples from ``make mismatch`` on the same cells.
 
 .. list-table::
    :header-rows: 1
@@ -242,7 +243,7 @@ layout.
        at tt and ss_cold) and startup_bias_time, startup_bias_peak and
        startup_bias_target (IBIAS 1 uA and 3 uA, VREF 0.38 V and 0.42 V,
        every corner)
-     - SAMPLES_FIGURE
+     - Every sample starts: at most 12.10 us and 1.225 V over 30 samples at tt and ss_cold. Bias and reference rows: at most 12.39 us and 1.287 V, output 1.001 to 1.006 times 3 x VREF.
    * - 10
      - With IBIAS absent VOUT settled at 1.49 V to 1.90 V, and with IBIAS
        40 us late it peaked at 1.49 V to 1.97 V.
@@ -252,14 +253,16 @@ layout.
        0.6 uA and GATE stays at VIN.
      - own rows startup_late_time, startup_late_peak and nobias_vout at
        every corner
-     - LATE_FIGURE
+     - IBIAS 40 us late: settled 2.98 us after it arrives at worst, peak 1.208 V. IBIAS absent: VOUT at most 0.066 V (ff_hot, pin open).
    * - 11
      - The 10 mA to 0.1 mA edge of the load step drove VOUT to 1.397 V to
        1.455 V at every corner.
      - high
-     - SLEW_FIX
-     - SLEW_RUN
-     - SLEW_FIGURE
+     - A new leaf, ldo_slew, pulls GATE up above a window around VREF and down
+       below it, with drive proportional to the error beyond the window, off
+       at rest and while HOLD is asserted.
+     - own rows release_peak (every corner, 50 pF and 200 pF) and release_peak_samples (30 samples at tt); loadrepeat rows
+     - Release peak 1.283 V to 1.328 V: met at tt and ss_cold, missed at ff_hot (1.3275 V at 50 pF), and 1.351 V in the worst of 30 samples at tt. Both rows stand in signoff/pending. Undershoot 174.7 mV to 215.3 mV, so the 150 mV stretch row is still missed.
    * - 12
      - Margins too thin to survive extraction: 47.1 degrees at zero load
        and 200 pF, 20.02 dB at 100 kHz at ss, 125 C, 1.62 V, and 9.3 dB of
@@ -272,7 +275,7 @@ layout.
        boost is now capped at two tail units, which scale with temperature.
        The aims of 48 degrees, 21 dB and 10 dB are not reached.
      - loop and psrr at the locked corners and crossings
-     - MARGIN_FIGURE
+     - Phase margin 46.43 degrees at ff_hot, 0 mA, 200 pF (45.88 in the worst of 30 samples); PSRR at 100 kHz 21.45 dB at ss_cold (20.50 in the worst sample). The crossings were not rerun with the slew drive attached.
    * - 13
      - Newton fails and ngspice falls back to a transient operating point
        in about 40 % of the runs.
@@ -302,7 +305,8 @@ layout.
 
 The slew path that case 11 calls for was read as a plan, by hand numbers
 and without simulation, before it was built. The three cases below each
-gave a rule of the leaf ldo_slew.
+gave a rule of the leaf ldo_slew. Figures come from the same runs as in
+section 4.
 
 .. list-table::
    :header-rows: 1
@@ -325,7 +329,7 @@ gave a rule of the leaf ldo_slew.
      - own rows slew_idle_gm (every corner, 0 and 10 mA) and
        slew_idle_gm_samples (30 samples at ff_hot); loop and psrr with the
        leaf attached
-     - IDLE_FIGURE
+     - At most 0.041 uS at the three corners. 30 samples: 0.547 uS at ff_hot, and 1.585 uS at tt in sample 17, which stands in signoff/pending.
    * - 16
      - A path that senses only the rate of VOUT opposes every intended
        rise, in start-up and in recovery.
@@ -334,7 +338,7 @@ gave a rule of the leaf ldo_slew.
        the window and the pull-down only below it. HOLD shorts both
        comparators' outputs while asserted.
      - startup, loadstep and release_peak at every corner
-     - RELEASE_FIGURE
+     - Start-up rows met at every corner with the leaf attached (at most 12.15 us and 1.232 V).
    * - 17
      - A path sized for 25 uA at 100 mV at 125 C is about 46 times stronger
        at -40 C and rings while engaged, where the gain margin is 9.3 dB.
@@ -345,7 +349,7 @@ gave a rule of the leaf ldo_slew.
        about half a microsecond after it acts.
      - own rows repeat_peak, repeat_undershoot, repeat_ringing_heavy and
        repeat_ringing_light (loadrepeat at ss, -40 C, 1.98 V)
-     - REPEAT_FIGURE
+     - Peak 1.305 V, undershoot 173.1 mV, ringing 0.153 mV at 10 mA and 0.001 mV at 0.1 mA.
 
 6 Review of the start-up hold and the slew path
 ===============================================
@@ -377,7 +381,7 @@ The cases, and what was done with each, are given in the following table.
        pull-up senses FB through a lag-lead filter.
      - repeat_ringing_light (output at 0.1 mA from 5 us after the last of
        several edges) and release_peak
-     - RINGING_FIGURE
+     - 0.001 mV peak-to-peak at 0.1 mA after the last edge. The release peak is still above 1.32 V at ff_hot.
    * - 19
      - Comparator offset can close the window at rest and leave one output
        on.
@@ -389,7 +393,7 @@ The cases, and what was done with each, are given in the following table.
        slew_idle_gm_samples
      - Window edges from ``signoff run signoff/ldo_slew.toml``: +12.08 and
        -41.81 mV at tt, +9.82 and -39.36 mV at ss_cold, +15.53 and
-       -50.47 mV at ff_hot. IDLE_SAMPLES_FIGURE
+       -50.47 mV at ff_hot. Idle transconductance 1.585 uS in one of 30 samples at tt (pending).
    * - 20
      - HOLD is combinational, so a glitch on RD during a load edge could
        re-assert it and turn the pass device off at 10 mA.
@@ -400,7 +404,7 @@ The cases, and what was done with each, are given in the following table.
        A re-asserted hold would show as a collapse of VOUT in the load-step
        benches.
      - loadstep and loadrepeat undershoot rows at every corner
-     - UNDERSHOOT_FIGURE
+     - No collapse seen: undershoot at most 215.3 mV on the step and 173.1 mV on repeated edges.
    * - 21
      - The VIN comparator has no hysteresis and little margin below
        1.62 V.
@@ -418,7 +422,7 @@ The cases, and what was done with each, are given in the following table.
      - The IBIAS check sinks 1/16 of a core unit and each slew comparator
        has a tail of four fifths of a unit.
      - iq at tt, and iq at ff_hot with mismatch samples
-     - IQ_FIGURE
+     - 66.15 uA at tt against 80 uA; 83.6 uA to 89.2 uA over 30 samples at ff_hot, where no row applies.
    * - 23
      - Above the Cff pole FB follows VOUT one to one, so the window is
        three times narrower at the output for fast events.
@@ -455,4 +459,4 @@ The cases, and what was done with each, are given in the following table.
      - Not mended. IBIAS is specified at 2 uA, and the rows cover 1 uA to
        3 uA. Regulation below 1 uA is not claimed.
      - startup_bias_target at 1 uA and 3 uA at every corner
-     - BIASTARGET_FIGURE
+     - 1.001 to 1.006 at every corner, and start-up at IBIAS of 1 uA within 12.39 us.

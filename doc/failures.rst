@@ -560,3 +560,92 @@ the peak under 1.32 V. The rows release_peak and release_peak_samples stand
 in signoff/pending with these figures. The next lever is a narrower window
 for the pull-up with larger input devices, which keeps its idle margin under
 mismatch.
+
+24 Comparator relay rang after the load step
+============================================
+
+The first slew drive had two comparators on one pair (2 uA tail, windows of
+about 33 mV at FB) that switched 25 uA current-limited outputs onto GATE.
+ngspice runs of the loadstep deck outside signoff, with the corner models
+that signoff loads, on a variant of the working tree that became commit
+1447fb5, showed VOUT swinging from 0.82 V to 1.42 V at about 10 MHz from the
+step on, still at 10 mA. A relay with 20 ns to 40 ns of comparator delay has
+a describing-function gain of 2I/(pi W), about 480 uS here, far above what the
+loop takes beside the amplifier's 60 uS. The pull-up's switched mirror also
+stayed on for 300 ns after the error reversed, which pulled VOUT to 1.01 V.
+The drive became proportional beyond the window, so its gain is bounded, and
+its output nodes recover through diodes.
+
+25 Proportional drive rang while engaged
+========================================
+
+With 180 uS to 250 uS beyond the window and a few ns of delay, the drive rang
+at 14 MHz to 25 MHz on the release ramp, and a 2 mA, 200 ns load pulse at
+1 mA left a sustained 0.28 V peak-to-peak at tt (same kind of runs as
+section 24). An AC run of FB against a current into GATE, loop closed, put
+the allowed drive at 85 uS to 150 uS above 1 mA for 5 ns to 8 ns of delay.
+Each direction alone was stable, and together they passed the error back and
+forth. The directions now lock each other out for under a microsecond, the
+pull-up sense goes through a lag-lead filter that takes the Cff lift back
+out above 1.6 MHz, and the pull-down stays weak on the unfiltered FB.
+
+26 Window lost to channel-length modulation
+===========================================
+
+With 1 um mirrors folded from one pair, the pull-down window was 2.8 mV at
+ss, -40 C and 1.98 V against 7 mV at tt, because each copy worked at a drain
+voltage far from its diode's. Each direction now has its own pair, each
+comparison node sits one diode above VSS, and the mirrors are 6 um long.
+
+27 Idle transconductance at 125 C
+=================================
+
+Long copies in strong inversion sat in triode and left the pull-up
+comparison node at 0.14 V at ff_hot, where the subthreshold current of the
+output diode, mirrored to GATE, rose steeply with FB. ``signoff sim`` of the
+slewidle bench with 30 mismatch samples at ff_hot, on the working tree that
+became commit 1447fb5, gave up to 2 uS in 4 samples whose FB stood 5 mV to
+6 mV high. A 64 nA bleed now holds UPGATE at VIN, and a 50 nA one holds DOWN
+at VSS, until the excess passes them.
+
+28 Lockout held for 11 us
+=========================
+
+The first leak of LOCKUP, a 0.5 um by 12 um PMOS at VBP, carried 9 nA in a
+DC run of the leak devices at tt, so a pull-down action would have blocked
+the pull-up for about 11 us. The device is now 1 um long and carries 160 nA.
+
+29 Pull-up overdrive after the release with 200 pF
+==================================================
+
+With the pull-up output at 64 times the excess, ``signoff sim`` of the
+loadstep bench at tt on the working tree that became commit 1447fb5 gave a
+release peak of 1.352 V with 200 pF against 1.285 V with 50 pF. The drive
+rang at 8 MHz to 10 MHz on the release ramp, and the input filter then held
+the pull-up on after FB had fallen, so VOUT dropped to 0.985 V. The output is
+now 32 times the excess, and SIGN, a comparison of the unfiltered FB with
+VREF, cuts the pull-up as soon as FB is below target.
+
+30 Pull-down edge reached by mismatch
+=====================================
+
+The slewidle bench with 30 mismatch samples at tt on commit 1447fb5 gave
+18.3 uS and 1.6 uS at rest in samples 9 and 22, both with the pull-down
+comparison at its edge. Splitting the FB side for SIGN had left 4.5 um2
+halves beside 9 um2 mirrors, and the 15 mV window did not cover their offset.
+A variant with 24 um2 mirrors and a ratio of 1.25 (24 mV at tt) removed
+both samples in the same run, but it was not drawn in time and is not part
+of the committed drive, so the case stays open (signoff/pending).
+
+31 Release peak at the crossings and the cold pull-up window
+===========================================================
+
+The variant of section 30, run at the crossings (``signoff sim
+crossings/crossings.toml loadstep``) on its own working tree, gave release peaks
+of 1.311 V to 1.342 V at five of the six crossings, with the worst at ss,
+125 C, 1.62 V and 50 pF, where the pull-up window is widest. Its slewidle
+bench with 30 samples at ss_cold found one sample with 47 uS at rest, where
+the pull-up window shrinks to 7.2 mV and the amplifier's offset put FB
+4.6 mV high. A wider pull-up ratio rang with 200 pF, and a bleed that
+flattens the window over temperature raised the release peak at ff_hot to
+1.328 V. Neither was kept.

@@ -9,12 +9,14 @@ feedforward capacitor Cff across the upper leg of the divider places a
 zero-pole pair at the zero-load crossover, which holds the phase margin with
 the divider's own current (26.6 uA at tt, from a DC run of the divider at
 commit ffbe671) as the only load. A 4-bit tap selector trims the
-output in 8 mV steps.
+output in 8 mV steps. A slew drive pulls GATE up or down while FB is outside
+a narrow window around VREF, so a load release or step is caught faster than
+the folded cascode alone can slew, and it is cut off in small signal.
 
 Every block is a hand-written SPICE subcircuit with sg13_hv devices, rppd
 resistors and cap_cmim capacitors, simulated in ngspice. The bias block,
-the error amplifier, the divider and the two compensation blocks are drawn
-from the kit's device generators by Magic scripts, and the regulator benches
+the error amplifier, the slew drive, the divider and the two compensation
+blocks are drawn from the kit's device generators by Magic scripts, and the regulator benches
 simulate their extracted layouts (doc/layout.rst). The pass device stays a
 schematic with an estimated wire load.
 
@@ -23,11 +25,13 @@ schematic with an estimated wire load.
 ```
  VIN ──┬──────────────────────┬──────────────────────────┬──────────┐
        │                      │                          │          │
- IBIAS ┴─► ldo_bias ──bias──► ldo_ea ─── GATE ───────────┼──► ldo_pass
-           constant gm,       │ INN  INP                 │          │
-           start-up hold ───► │  ▲    ▲                  └── ldo_miller ──┐
-                              │  │    │ FB                   Cc + Rz      │
- VREF ────────────────────────┘──┘    │                                   │
+ IBIAS ┴─► ldo_bias ──bias──► ldo_ea ─── GATE ───┬───────┼──► ldo_pass
+           constant gm,       │ INN  INP         │       │          │
+           start-up hold ───► │  ▲    ▲          │       └── ldo_miller ──┐
+                │             │  │    │          │           Cc + Rz      │
+                └─ HOLD ──► ldo_slew ─┼── GATE ──┘  (FB and VREF in)      │
+                              ▲  │    │                                   │
+ VREF ────────────────────────┴──┘    │ FB                                │
                                       │                                   │
  TRIM[3:0] ──► ldo_divider ───────────┘   taps, tree mux, level shift     │
                  │  ▲                                                      │
@@ -43,6 +47,7 @@ The cells are listed in the following table.
 | cahoot_rail | cells/cahoot_rail.spice | top level, wiring only |
 | ldo_bias | cells/ldo_bias.spice | constant-gm reference, start-up kick, cascode bias, start-up hold with a VIN comparator (drawn by layout/ldo_bias.tcl) |
 | ldo_ea | cells/ldo_ea.spice | folded-cascode amplifier, load-tracking tail boost, GATE pull-up for start-up (drawn by layout/ldo_ea.tcl) |
+| ldo_slew | cells/ldo_slew.spice | GATE pull-up and pull-down outside a window around VREF, cut off at rest, held off by HOLD (drawn by layout/ldo_slew.tcl) |
 | ldo_pass | cells/ldo_pass.spice | 2.5 mm by 0.5 um PMOS pass device with its gate wire load |
 | ldo_miller | cells/ldo_miller.spice | Cc of 1.5 pF in four MIM units with Rz of 20 kOhm (drawn by layout/ldo_miller.tcl) |
 | ldo_feedforward | cells/ldo_feedforward.spice | Cff of 11.4 pF in nine MIM units (drawn by layout/ldo_feedforward.tcl) |
@@ -62,32 +67,60 @@ The top cell's ports are given in the following table.
 ## 2 Results
 
 The table below is spec/table.md of `signoff run signoff/cahoot_rail.toml`
-(signoff 1.6c) on a clean clone of commit bcca10b, run on 2026-12-25, whose
-verdict was SIGNOFF OPEN. Every figure comes from the transistor schematic. The rows written for the extracted
-layout are held to the schematic until the blocks are drawn, and the model row
-waits for the model. Both stand in signoff/pending. The last row is the
-project's own, on the release of the start-up hold.
+in the CI run (`.ci/run`) on a clean clone of commit 7047425, run on
+2026-12-25, whose verdict was SIGNOFF OPEN. ldo_bias, ldo_ea, ldo_slew,
+ldo_divider, ldo_miller and ldo_feedforward were simulated from their
+extracted layouts (capacitance only) and ldo_pass from its schematic with
+its estimated wire load, which the run notes. signoff writes "on the
+schematic" in the status column of every row of this configuration, so each
+figure here is on the extracted blocks with the pass device attached,
+except the rows that say "transistors", which the specification asks of the
+circuit and which ran on the same netlists. The model row waits for the
+model, and the rows that miss stand in signoff/pending with their figures.
+The rows from "VIN at the release" on are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Loop phase margin, 0 to 10 mA, 50 to 200 pF, extracted layout | at least 45 | 47.342 | deg | ff_hot cload=200p iload=0 | 47.342 | 104.35 | met on the schematic |
-| PSRR at DC, 10 mA, extracted layout | at least 46 | 59.618 | dB | ss_cold cload=50p iload=10m | 59.618 | 67.342 | met on the schematic |
-| PSRR at 100 kHz, 10 mA, extracted layout | at least 20 | 21.918 | dB | ss_cold cload=200p iload=10m | 21.918 | 24.347 | met on the schematic |
-| PSRR at 100 kHz, 10 mA, stretch goal, extracted layout | at least 30 | 21.918 | dB | ss_cold cload=200p iload=10m | 21.918 | 24.347 | missed on the schematic (stretch) |
-| Undershoot on the 0.1 to 10 mA step, transistors | at most 300 | 221.33 | mV | ff_hot cload=200p | 174.92 | 221.33 | met on the schematic |
-| Settling within 12 mV of final after either edge, transistors | at most 5 | 2.1757 | us | ss_cold cload=50p | 1.5469 | 2.1757 | met on the schematic |
-| Undershoot on the 0.1 to 10 mA step, stretch goal, transistors | at most 150 | 221.33 | mV | ff_hot cload=200p | 174.92 | 221.33 | missed on the schematic (stretch) |
-| Output at 1.62 V and 10 mA below its value at 1.80 V and 1 mA, transistors | at most 12 | 0.65387 | mV | ss_cold | 0.65387 | 0.65387 | met on the schematic |
-| Output error from 1.20 V, -40 to 125 C, after trim at 27 C, transistors | at most 15 | 4.56 | mV | tt sample 22 | 0.5293 | 4.56 | met on the schematic |
-| Trim range left beyond the untrimmed error, transistors | at least 0 | 40.389 | mV | tt sample 5 | 40.389 | 59.869 | met on the schematic |
-| Output error from 1.20 V before trim, reported, transistors | no limit | 7.6785 | mV | tt sample 1 | 0.028 | 15.41 | measured on the schematic (stretch) |
-| Quiescent current at zero load, transistors | at most 80 | 61.311 | uA | tt | 61.311 | 61.311 | met on the schematic |
-| Untrimmed output, 0 and 10 mA, 1.62 and 1.98 V, typical corner, transistors | at least 1.188, at most 1.212 | 1.2013 | V | tt iload=0 vdd=1.62 | 1.1997 | 1.2013 | met on the schematic |
-| Untrimmed output within the trim range, 0 and 10 mA, 1.62 and 1.98 V, transistors | at least 1.144, at most 1.264 | 1.1995 | V | ff_hot iload=10m vdd=1.62 | 1.1995 | 1.205 | met on the schematic |
-| Start-up to within 1 % of final from the ramp's start, transistors | at most 30 | 12.6 | us | ss_cold cload=50p iload=10m | 10.018 | 12.6 | met on the schematic |
-| Highest output during start-up, transistors | at most 1.32 | 1.2308 | V | ff_hot cload=200p iload=0 | 1.1998 | 1.2308 | met on the schematic |
+| Loop phase margin, 0 to 10 mA, 50 to 200 pF, extracted layout | at least 45 | 46.429 | deg | ff_hot cload=200p iload=0 | 46.429 | 110.41 | met on the schematic |
+| PSRR at DC, 10 mA, extracted layout | at least 46 | 57.571 | dB | ss_cold cload=50p iload=10m | 57.571 | 67.547 | met on the schematic |
+| PSRR at 100 kHz, 10 mA, extracted layout | at least 20 | 21.453 | dB | ss_cold cload=200p iload=10m | 21.453 | 24.759 | met on the schematic |
+| PSRR at 100 kHz, 10 mA, stretch goal, extracted layout | at least 30 | 21.453 | dB | ss_cold cload=200p iload=10m | 21.453 | 24.759 | missed on the schematic (stretch) |
+| Undershoot on the 0.1 to 10 mA step, transistors | at most 300 | 215.29 | mV | ff_hot cload=50p | 174.65 | 215.29 | met on the schematic |
+| Settling within 12 mV of final after either edge, transistors | at most 5 | 1.9218 | us | ss_cold cload=200p | 1.4383 | 1.9218 | met on the schematic |
+| Undershoot on the 0.1 to 10 mA step, stretch goal, transistors | at most 150 | 215.29 | mV | ff_hot cload=50p | 174.65 | 215.29 | missed on the schematic (stretch) |
+| Output at 1.62 V and 10 mA below its value at 1.80 V and 1 mA, transistors | at most 12 | 0.79344 | mV | ss_cold | 0.79344 | 0.79344 | met on the schematic |
+| Output error from 1.20 V, -40 to 125 C, after trim at 27 C, transistors | at most 15 | 5.3252 | mV | tt sample 28 | 0.3491 | 5.3252 | met on the schematic |
+| Trim range left beyond the untrimmed error, transistors | at least 0 | 43.471 | mV | tt sample 28 | 43.471 | 59.77 | met on the schematic |
+| Output error from 1.20 V before trim, reported, transistors | no limit | 4.7456 | mV | tt sample 1 | 0.3351 | 20.886 | measured on the schematic (stretch) |
+| Quiescent current at zero load, transistors | at most 80 | 66.15 | uA | tt | 66.15 | 66.15 | met on the schematic |
+| Untrimmed output, 0 and 10 mA, 1.62 and 1.98 V, typical corner, transistors | at least 1.188, at most 1.212 | 1.2014 | V | tt iload=0 vdd=1.62 | 1.1996 | 1.2014 | met on the schematic |
+| Untrimmed output within the trim range, 0 and 10 mA, 1.62 and 1.98 V, transistors | at least 1.144, at most 1.264 | 1.1995 | V | ff_hot iload=10m vdd=1.62 | 1.1995 | 1.2054 | met on the schematic |
+| Start-up to within 1 % of final from the ramp's start, transistors | at most 30 | 12.148 | us | ss_cold cload=50p iload=10m | 9.9514 | 12.148 | met on the schematic |
+| Highest output during start-up, transistors | at most 1.32 | 1.2316 | V | ff_hot cload=200p iload=0 | 1.1996 | 1.2316 | met on the schematic |
 | Model against transistors, PSRR at 100 kHz, 10 mA, extracted layout | at most 3 |  | dB |  |  |  | not measured |
-| VIN at the release of the start-up hold, 10 us ramp, transistors | at least 1.45, at most 1.6 | 1.5546 | V | ss_cold cload=50p iload=0 | 1.5429 | 1.5546 | met on the schematic |
+| VIN at the release of the start-up hold, 10 us ramp, transistors | at least 1.45, at most 1.6 | 1.5654 | V | ss_cold cload=50p iload=10m | 1.552 | 1.5654 | met on the schematic |
+| Loop phase margin, 30 mismatch samples, 0 mA, 200 pF, extracted layout | at least 45 | 45.882 | deg | ff_hot cload=200p iload=0 sample 7 | 45.882 | 48.381 | met on the schematic |
+| PSRR at 100 kHz, 10 mA, 30 mismatch samples, extracted layout | at least 20 | 20.497 | dB | ss_cold cload=200p iload=10m sample 7 | 20.497 | 26.024 | met on the schematic |
+| Highest output after the 10 to 0.1 mA release, 30 mismatch samples, 200 pF, transistors | at most 1.32 | 1.3514 | V | tt cload=200p sample 11 | 1.2746 | 1.3514 | missed on the schematic |
+| Start-up time, 30 mismatch samples, zero load, transistors | at most 30 | 12.102 | us | ss_cold cload=50p iload=0 sample 7 | 9.9595 | 12.102 | met on the schematic |
+| Start-up peak, 30 mismatch samples, zero load, transistors | at most 1.32 | 1.2249 | V | tt cload=50p iload=0 sample 28 | 1.189 | 1.2249 | met on the schematic |
+| Start-up time, IBIAS 1 to 3 uA, VREF 0.38 to 0.42 V, transistors | at most 30 | 12.391 | us | ss_cold cload=50p ibias=3u iload=0 vref=0.42 | 10.082 | 12.391 | met on the schematic |
+| Start-up peak, IBIAS 1 to 3 uA, VREF 0.38 to 0.42 V, transistors | at most 1.32 | 1.2867 | V | ff_hot cload=50p ibias=1u iload=0 vref=0.42 | 1.1412 | 1.2867 | met on the schematic |
+| Output over 3 x VREF after start-up, IBIAS 1 to 3 uA, VREF 0.38 to 0.42 V, transistors | at least 0.9533, at most 1.0533 | 1.0061 |  | ff_hot cload=50p ibias=1u iload=0 vref=0.38 | 1.001 | 1.0061 | met on the schematic |
+| Start-up time after a late IBIAS, from its arrival, transistors | at most 30 | 2.9824 | us | ss_cold bias_delay=40u cload=50p iload=10m | 1.8075 | 2.9824 | met on the schematic |
+| Highest output with IBIAS 40 us after the VIN ramp, transistors | at most 1.32 | 1.2082 | V | ff_hot bias_delay=40u cload=200p iload=0 | 1.1996 | 1.2082 | met on the schematic |
+| Highest output with IBIAS absent, transistors | at most 1.32 | 0.065513 | V | ff_hot rbias=1T | 0.026551 | 0.065513 | met on the schematic |
+| Highest output after the 10 to 0.1 mA release, 1 us edge, transistors | at most 1.32 | 1.3275 | V | ff_hot cload=50p | 1.2829 | 1.3275 | missed on the schematic |
+| Highest output over repeated 0.1 to 10 mA edges, ss, -40 C, 1.98 V, transistors | at most 1.32 | 1.3054 | V | ss_cold cload=200p vdd=1.98 | 1.2924 | 1.3054 | met on the schematic |
+| Deepest undershoot over repeated 0.1 to 10 mA edges, ss, -40 C, 1.98 V, transistors | at most 300 | 173.14 | mV | ss_cold cload=200p vdd=1.98 | 170.24 | 173.14 | met on the schematic |
+| Peak-to-peak output at 10 mA, 2.5 us after a repeated edge, ss, -40 C, 1.98 V, transistors | at most 2 | 0.15349 | mV | ss_cold cload=200p vdd=1.98 | 0.15331 | 0.15349 | met on the schematic |
+| Peak-to-peak output at 0.1 mA, from 5 us after the last repeated edge, ss, -40 C, 1.98 V, transistors | at most 2 | 0.0010341 | mV | ss_cold cload=200p vdd=1.98 | 0.00027623 | 0.0010341 | met on the schematic |
+| Transconductance from FB into GATE of the idle slew drive, 1 kHz, transistors | at most 1 | 0.040952 | uS | ff_hot iload=10m | 0.00029404 | 0.040952 | met on the schematic |
+| Transconductance from FB into GATE of the idle slew drive, 1 kHz, mismatch samples, transistors | at most 1 | 0.54685 | uS | ff_hot iload=10m sample 17 | 0.010599 | 0.54685 | met on the schematic |
+
+The mismatch table is in doc/mismatch.rst, the layout of each drawn block in
+doc/layout.rst, and the review cases with their runs in
+doc/design_review.rst.
 
 ## 3 Use
 
@@ -115,9 +148,10 @@ OPEN verdict, whose failures all stand in signoff/pending:
     sh scripts/setup.sh && make test
 
 CI (.ci/run) runs the second command. `make layout` alone draws the blocks
-into build/gds/, and `make pictures` renders them for doc/. The crossing runs, which repeat every
-row at six corners beyond the locked three, took 5 min 13 s on commit 7059a48
-and are run by hand with `make crossings`.
+into build/gds/, and `make pictures` renders them for doc/. Two longer runs
+are made by hand and stay outside CI: `make crossings` repeats every row at
+six corners beyond the locked three, and `make mismatch` runs each bench
+with 30 mismatch samples at its worst load and corner (doc/mismatch.rst).
 
 ## 4 Layout of the repository
 
