@@ -5,53 +5,12 @@
 set here     [file dirname [file normalize [info script]]]
 set gds_file [file join $here .. build gds ldo_bias.gds]
 file mkdir [file dirname $gds_file]
+source [file join $here lib drawing.tcl]
+source [file join $here lib rows.tcl]
 
 # ---------------------------------------------------------------------------
-# Drawing helpers
+# Metal2 lines
 # ---------------------------------------------------------------------------
-
-# Coordinates are in um, snapped to the 5 nm grid
-proc snap {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
-
-# One 0.19 um cut in a 0.2 um square. The caller draws both metals.
-proc via {layer x y} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc place {cell x y {orientation 0}} {
-    box values 0 0 0 0
-    getcell $cell $orientation child 0 0 parent [snap $x]um [snap $y]um
-}
-
-# Tie line of 0.16 um contacts in 0.3 um of implant under 0.6 um of metal1
-proc tie {contact diffusion x1 y1 x2 y2} {
-    rect m1 $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        set middle [expr {($y1 + $y2) / 2.0}]
-        rect $diffusion [expr {$x1 + 0.1}] [expr {$middle - 0.15}] [expr {$x2 - 0.1}] [expr {$middle + 0.15}]
-        rect $contact [expr {$x1 + 0.17}] [expr {$middle - 0.08}] [expr {$x2 - 0.17}] [expr {$middle + 0.08}]
-    } else {
-        set middle [expr {($x1 + $x2) / 2.0}]
-        rect $diffusion [expr {$middle - 0.15}] [expr {$y1 + 0.1}] [expr {$middle + 0.15}] [expr {$y2 - 0.1}]
-        rect $contact [expr {$middle - 0.08}] [expr {$y1 + 0.17}] [expr {$middle + 0.08}] [expr {$y2 - 0.17}]
-    }
-}
-
-proc port_label {name layer x y index} {
-    box values [snap [expr {$x - 0.05}]]um [snap [expr {$y - 0.05}]]um \
-        [snap [expr {$x + 0.05}]]um [snap [expr {$y + 0.05}]]um
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
 
 # Vertical metal2 lines, kept to refuse two nets that would touch
 set verticals {}
@@ -160,20 +119,6 @@ set tracks {
 # Devices from the kit's generators
 # ---------------------------------------------------------------------------
 
-# Each MOS has its gate contact at the bottom only, towards the channel, so
-# its strips are free to rise to the rail at the top.
-set mos_options {nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 topc 0 botc 1}
-set mos_cells [dict create]
-proc mos_cell {type w l} {
-    global mos_cells mos_options
-    set key "$type $w $l"
-    if {![dict exists $mos_cells $key]} {
-        dict set mos_cells $key [magic::gencell_makecell sg13g2::sg13_hv_$type \
-            w $w l $l {*}$mos_options]
-    }
-    return [dict get $mos_cells $key]
-}
-
 # VIN sense string, 15 units of 0.5 um by 250 um and a dummy at each end
 set sense_units 17
 set sense_cell  [magic::gencell_makecell sg13g2::rppd w 0.5 l 250 nx $sense_units m 1 \
@@ -215,12 +160,6 @@ set unit_pitch    0.98
 set resistor_y    -16.8
 set sense_y       [expr {$resistor_y - 1.6 - 8 * $unit_pitch}]
 
-proc track_y {net} {
-    global tracks track_top track_pitch
-    set index [lsearch -exact $tracks $net]
-    if {$index < 0} {error "no track for $net"}
-    return [expr {$track_top - $index * $track_pitch}]
-}
 
 # Metal2 down to a net's track, with its via2 there
 set pins [dict create]
@@ -266,9 +205,12 @@ foreach {type rail devices} $regions {
         set x [expr {$cursor + $half + 0.34}]
         set cursor [expr {$x + $half + 0.34 + $device_gap}]
 
-        # The generator centres the cell 0.095 um above the channel's middle
+        # Gate contact at the bottom only, towards the channel, so that the
+        # strips are free to rise to the rail. The generator centres the cell
+        # 0.095 um above the channel's middle.
+        set model [expr {$type eq "p" ? "sg13_hv_pmos" : "sg13_hv_nmos"}]
         set origin_y [expr {$w / 2.0 - 0.165}]
-        place [mos_cell [expr {$type eq "p" ? "pmos" : "nmos"}] $w $l] $x $origin_y
+        place [finger_cell $model $w $l bottom] $x $origin_y
         set strip_top [expr {$w - 0.14}]
         set rail_bottom_here [expr {$type eq "p" ? $rail_bottom : $ring_top - 0.6}]
 
@@ -402,13 +344,7 @@ foreach row {0 16} {
 # Channel tracks
 # ---------------------------------------------------------------------------
 
-foreach net $tracks {
-    if {![dict exists $pins $net]} {error "track $net has no pins"}
-    set positions [dict get $pins $net]
-    set y [track_y $net]
-    rect m3 [expr {[tcl::mathfunc::min {*}$positions] - 0.3}] [expr {$y - 0.15}] \
-        [expr {[tcl::mathfunc::max {*}$positions] + 0.3}] [expr {$y + 0.15}]
-}
+channel_tracks
 
 # ---------------------------------------------------------------------------
 # Ports, in the schematic's order

@@ -5,53 +5,8 @@
 set here     [file dirname [file normalize [info script]]]
 set gds_file [file join $here .. build gds ldo_divider.gds]
 file mkdir [file dirname $gds_file]
-
-# ---------------------------------------------------------------------------
-# Drawing helpers
-# ---------------------------------------------------------------------------
-
-# Coordinates are in um, snapped to the 5 nm grid
-proc snap {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
-
-# One 0.19 um cut in a 0.2 um square. The caller draws both metals.
-proc via {layer x y} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc place {cell x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [snap $x]um [snap $y]um
-}
-
-# Tie line of 0.16 um contacts in 0.3 um of implant under 0.6 um of metal1
-proc tie {contact diffusion x1 y1 x2 y2} {
-    rect m1 $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        set middle [expr {($y1 + $y2) / 2.0}]
-        rect $diffusion [expr {$x1 + 0.1}] [expr {$middle - 0.15}] [expr {$x2 - 0.1}] [expr {$middle + 0.15}]
-        rect $contact [expr {$x1 + 0.17}] [expr {$middle - 0.08}] [expr {$x2 - 0.17}] [expr {$middle + 0.08}]
-    } else {
-        set middle [expr {($x1 + $x2) / 2.0}]
-        rect $diffusion [expr {$middle - 0.15}] [expr {$y1 + 0.1}] [expr {$middle + 0.15}] [expr {$y2 - 0.1}]
-        rect $contact [expr {$middle - 0.08}] [expr {$y1 + 0.17}] [expr {$middle + 0.08}] [expr {$y2 - 0.17}]
-    }
-}
-
-proc port_label {name layer x y index} {
-    box values [snap [expr {$x - 0.05}]]um [snap [expr {$y - 0.05}]]um \
-        [snap [expr {$x + 0.05}]]um [snap [expr {$y + 0.05}]]um
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
+source [file join $here lib drawing.tcl]
+source [file join $here lib rows.tcl]
 
 # ---------------------------------------------------------------------------
 # Devices from the kit's generators
@@ -63,26 +18,16 @@ set columns  103
 set row_cell [magic::gencell_makecell sg13g2::rppd w 2 l 7.5 nx $columns m 1 \
     bar 0 guard 0 vias 0]
 
-# Each MOS has its gate contact at one end only, to leave the other end
-# clear for wiring. The generator then centres the device on its extent, so
-# strips and channel sit 0.095 um off the origin, towards the missing contact.
-set mos_options {nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0}
-
 # switch, 5 um for a mux pole above 80 MHz
-set switch_cell [magic::gencell_makecell sg13g2::sg13_hv_nmos w 5 l 0.45 \
-    topc 0 botc 1 {*}$mos_options]
+set switch_cell [finger_cell sg13_hv_nmos 5 0.45 bottom]
 # pin pull-down, twenty times the pull-up's 0.5 uA from a 1.08 V pin
-set pull_down   [magic::gencell_makecell sg13g2::sg13_hv_nmos w 1 l 1 \
-    topc 0 botc 1 {*}$mos_options]
+set pull_down   [finger_cell sg13_hv_nmos 1 1 bottom]
 # inverter NMOS, minimum hv length
-set nmos_logic  [magic::gencell_makecell sg13g2::sg13_hv_nmos w 1 l 0.45 \
-    topc 0 botc 1 {*}$mos_options]
+set nmos_logic  [finger_cell sg13_hv_nmos 1 0.45 bottom]
 # VBP pull-up, a fifth of the 10 um VBP diode in ldo_bias
-set pull_up     [magic::gencell_makecell sg13g2::sg13_hv_pmos w 2 l 1 \
-    topc 1 botc 0 {*}$mos_options]
+set pull_up     [finger_cell sg13_hv_pmos 2 1 top]
 # inverter PMOS, twice the NMOS width for the weaker holes
-set pmos_logic  [magic::gencell_makecell sg13g2::sg13_hv_pmos w 2 l 0.45 \
-    topc 1 botc 0 {*}$mos_options]
+set pmos_logic  [finger_cell sg13_hv_pmos 2 0.45 top]
 
 cellname create ldo_divider
 load ldo_divider
@@ -261,12 +206,6 @@ set tracks {
     M0_0 M0_1 M0_2 M0_3 M0_4 M0_5 M0_6 M0_7 M1_0 M1_1 M1_2 M1_3
     M2_0 M2_1 FB NB0 B0 NB1 B1 NB2 B2 NB3 B3 VBP
 }
-proc track_y {net} {
-    global tracks track_top track_pitch
-    set index [lsearch -exact $tracks $net]
-    if {$index < 0} {error "no track for $net"}
-    return [expr {$track_top - $index * $track_pitch}]
-}
 
 # Metal2 drop from (x, top) to the net's track, with its via2 there
 set pins [dict create]
@@ -402,13 +341,7 @@ tie nsc nsd [expr {$nwell_left + 0.7}] [expr {$ntap_y - 0.3}] [expr {$nwell_righ
 # Channel tracks
 # ---------------------------------------------------------------------------
 
-foreach net $tracks {
-    if {![dict exists $pins $net]} {error "track $net has no pins"}
-    set positions [dict get $pins $net]
-    set y [track_y $net]
-    rect m3 [expr {[tcl::mathfunc::min {*}$positions] - 0.3}] [expr {$y - 0.15}] \
-        [expr {[tcl::mathfunc::max {*}$positions] + 0.3}] [expr {$y + 0.15}]
-}
+channel_tracks
 
 # ---------------------------------------------------------------------------
 # Ports, in the schematic's order

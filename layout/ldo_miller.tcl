@@ -52,9 +52,7 @@ set plate_bottom [expr {$top_bottom - 0.8}]
 
 # Rz stands upright beside the array, clear of the bottom plate
 set res_x    [expr {$plate_left - 2.2}]
-set res_cell [magic::gencell_makecell sg13g2::rppd w $res_width l $res_length \
-    m 1 nx 1 bar 0 guard 0 vias 0 doports 0]
-place $res_cell $res_x 0
+place [resistor_cell rppd $res_width $res_length] $res_x 0
 
 # Head contacts lie 0.28 um beyond each end of the body
 set head_y [expr {$res_length / 2.0 + 0.28}]
@@ -63,9 +61,7 @@ set head_y [expr {$res_length / 2.0 + 0.28}]
 # which also takes the body of Rz to VSS
 set tie_x [expr {$res_x - 2.5}]
 set tie_y [expr {$res_length / 2.0}]
-rect m1  [expr {$tie_x - 0.3}] -$tie_y [expr {$tie_x + 0.3}] $tie_y
-rect psd [expr {$tie_x - 0.15}] [expr {0.1 - $tie_y}] [expr {$tie_x + 0.15}] [expr {$tie_y - 0.1}]
-rect psc [expr {$tie_x - 0.08}] [expr {0.17 - $tie_y}] [expr {$tie_x + 0.08}] [expr {$tie_y - 0.17}]
+tie psc psd [expr {$tie_x - 0.3}] -$tie_y [expr {$tie_x + 0.3}] $tie_y
 
 # GATE head
 rect m1 [expr {$res_x - 0.3}] [expr {-$head_y - 0.35}] [expr {$res_x + 0.3}] [expr {-$head_y + 0.18}]

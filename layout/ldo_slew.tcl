@@ -7,6 +7,7 @@ set gds_file  [file join $here .. build gds ldo_slew.gds]
 set schematic [file join $here .. cells ldo_slew.spice]
 file mkdir [file dirname $gds_file]
 source [file join $here lib capacitors.tcl]
+source [file join $here lib rows.tcl]
 
 # ---------------------------------------------------------------------------
 # Devices from the schematic
@@ -22,7 +23,7 @@ foreach model {sg13_hv_pmos sg13_hv_nmos} {
         if {[dict get $parameters ng] != 1} {
             error "$schematic: $name has [dict get $parameters ng] fingers, and this script draws one"
         }
-        dict set devices $name [dict create model $model nets $nets \
+        dict set devices $name [dict create model $model nets $nets fingers 1 \
             length [dict get $parameters l] width [dict get $parameters w]]
     }
 }
@@ -127,186 +128,35 @@ cellname create ldo_slew
 load ldo_slew
 
 # ---------------------------------------------------------------------------
-# Drawing helpers
-# ---------------------------------------------------------------------------
-
-proc area {layer x1 y1 x2 y2} {
-    rect $layer [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-}
-
-# One 0.19 um cut in a 0.2 um square. The caller draws both metals.
-proc via {layer x y} {
-    square $layer $x $y 0.2
-}
-
-proc name_label {name layer x y} {
-    box values [snap [expr {$x - 0.05}]]um [snap [expr {$y - 0.05}]]um \
-        [snap [expr {$x + 0.05}]]um [snap [expr {$y + 0.05}]]um
-    label $name c $layer
-}
-
-# Tie line of 0.16 um contacts in 0.3 um of implant under 0.6 um of metal1
-proc tie_line {contact diffusion x1 x2 y} {
-    rect m1 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
-    rect $diffusion [expr {$x1 + 0.1}] [expr {$y - 0.15}] [expr {$x2 - 0.1}] [expr {$y + 0.15}]
-    rect $contact [expr {$x1 + 0.17}] [expr {$y - 0.08}] [expr {$x2 - 0.17}] [expr {$y + 0.08}]
-}
-
-set finger_cells [dict create]
-proc finger_cell {model width length} {
-    global finger_cells
-    set key [list $model $width $length]
-    if {![dict exists $finger_cells $key]} {
-        dict set finger_cells $key [magic::gencell_makecell sg13g2::$model \
-            w $width l $length topc 0 botc 1 nf 1 m 1 guard 0 \
-            viasrc 0 viadrn 0 viagate 0]
-    }
-    return [dict get $finger_cells $key]
-}
-
-# Connections to draw as tracks: zone, net -> x of each via
-set links [dict create]
-proc link {zone net x} {
-    global links
-    dict lappend links [list $zone $net] $x
-}
-
-# ---------------------------------------------------------------------------
 # Vertical positions
 # ---------------------------------------------------------------------------
 
-proc row_width {row} {
-    global rows devices
-    set widest 0
-    foreach slot [lindex [dict get $rows $row] 1] {
-        if {$slot ne "dummy"} {
-            set widest [expr {max($widest, [dict get $devices $slot width])}]
-        }
-    }
-    return $widest
+set shapes [dict create]
+foreach {row spec} $rows {
+    lassign $spec well slots
+    dict set shapes $row [list bottom [widest_finger $slots]]
 }
-
-set cursor    0.0
-set ties      [dict create]
-set track_y   [dict create]
-set row_pad   [dict create]
-set row_tie   [dict create]
-set plan_rows [dict create]
-set last_tie  {}
-foreach {kind name value} $plan {
-    switch $kind {
-        tie {
-            set y [expr {$cursor - 0.65}]
-            dict set ties $name [list $value $y]
-            set last_tie $name
-            set cursor [expr {$y - 0.65}]
-        }
-        zone {
-            set index 0
-            foreach net $value {
-                dict set track_y $name $net [expr {$cursor - 0.15 - $index * $track_pitch}]
-                incr index
-            }
-            set cursor [expr {$cursor - 0.3 - ($index - 1) * $track_pitch}]
-        }
-        row {
-            set pad [expr {$cursor - 0.3 - ([row_width $name] + 0.23)}]
-            set cursor [expr {$pad - 0.35}]
-            dict set row_tie $name $last_tie
-            dict set row_pad $name $pad
-            dict set plan_rows $name $value
-        }
-        gap {
-            set cursor [expr {$cursor - $name}]
-        }
-    }
-}
+walk_plan $plan $shapes
 
 # ---------------------------------------------------------------------------
 # Rows
 # ---------------------------------------------------------------------------
 
 set row_extent [dict create]
-set devices_placed [dict create]
 foreach {row spec} $rows {
     lassign $spec well slots
-    lassign [dict get $plan_rows $row] strip_zone gate_zone
-    set pad [dict get $row_pad $row]
-    lassign [dict get $ties [dict get $row_tie $row]] tie_net tie_y
-    if {$tie_net ne $well} {error "$row: its tie is $tie_net, not $well"}
-
+    set context [row_context $row $well bottom]
     set dummy_device [lindex $slots [lsearch -not -exact $slots dummy]]
     set left 0.0
     foreach slot $slots {
-        if {$slot eq "dummy"} {
-            set device [dict get $devices $dummy_device]
-            set nets [list $well $well $well $well]
-        } else {
-            set device [dict get $devices $slot]
-            set nets [dict get $device nets]
-            dict incr devices_placed $slot
-            if {[lindex $nets 3] ne $well} {
-                error "$slot has its bulk on [lindex $nets 3], but row $row is in $well"
-            }
-        }
-        set width  [dict get $device width]
-        set length [dict get $device length]
+        set length [dict get [slot_device $slot $dummy_device] length]
         set x [expr {$left + ($length + $slot_margin) / 2.0}]
         set left [expr {$left + $length + $slot_margin}]
-        lassign $nets drain gate source
-
-        # Offsets follow the generator's drawing, as in ldo_ea
-        set y0 [expr {$pad + $width / 2.0 + 0.205}]
-        place [finger_cell [dict get $device model] $width $length] $x $y0
-        set strip_dx   [expr {$length / 2.0 + 0.19}]
-        set pad_half   [expr {$length / 2.0 - 0.02}]
-        set strip_end  [expr {$y0 + $width / 2.0 + 0.025}]
-        set strip_gate [expr {$y0 - $width / 2.0 + 0.165}]
-        set pad_inner  [expr {$pad + 0.16}]
-
-        # Drain on the left strip, source on the right
-        foreach net [list $drain $source] sx [list [expr {$x - $strip_dx}] [expr {$x + $strip_dx}]] {
-            set target {}
-            if {[dict exists $track_y $strip_zone $net]} {
-                set target [dict get $track_y $strip_zone $net]
-                via via1 $sx $target
-                link $strip_zone $net $sx
-            }
-            if {$net eq $well} {
-                set end $tie_y
-            } elseif {$target ne ""} {
-                set end [expr {$target + 0.15}]
-            } else {
-                error "$row: no track for $net in $strip_zone"
-            }
-            area m1 [expr {$sx - 0.13}] $strip_end [expr {$sx + 0.13}] $end
-        }
-
-        # Gate, to its track or, on a dummy, across to the drain strip
-        if {$slot eq "dummy"} {
-            set sx [expr {$x - $strip_dx}]
-            area m1 [expr {$sx - 0.13}] $pad [expr {$x - $pad_half + 0.08}] $pad_inner
-            area m1 [expr {$sx - 0.13}] $pad [expr {$sx + 0.13}] $strip_gate
-        } else {
-            if {![dict exists $track_y $gate_zone $gate]} {
-                error "$row: no track for $gate in $gate_zone"
-            }
-            set target [dict get $track_y $gate_zone $gate]
-            via via1 $x $target
-            link $gate_zone $gate $x
-            area m1 [expr {$x - 0.13}] $pad_inner [expr {$x + 0.13}] [expr {$target - 0.15}]
-        }
+        draw_finger $context $slot $dummy_device $x $x
     }
     dict set row_extent $row $left
 }
-
-dict for {name device} $devices {
-    set placed [expr {[dict exists $devices_placed $name] ? [dict get $devices_placed $name] : 0}]
-    if {$placed != 1} {
-        error "$name is placed $placed times"
-    }
-}
+check_placed
 set rows_right [tcl::mathfunc::max {*}[dict values $row_extent]]
 
 # ---------------------------------------------------------------------------
@@ -347,16 +197,6 @@ foreach {row tie foot} {P1 T0 T1 Q1 U0 {} Q2 D0 {}} {
 
 # Both lie along x under the tracks, the longer one lowest, so that the
 # head lines of the upper one cross no body
-proc place_turned {cell x y} {
-    box values 0 0 0 0
-    getcell $cell 90 child 0 0 parent [snap $x]um [snap $y]um
-}
-
-proc resistor_cell {model width length} {
-    return [magic::gencell_makecell sg13g2::$model w $width l $length \
-        m 1 nx 1 bar 0 guard 0 vias 0 doports 0]
-}
-
 set rz_bottom [expr {[dict get $track_y RZ FB] - 0.15}]
 set resistor_y [expr {$rz_bottom - 2.0}]
 set heads {}
@@ -369,7 +209,7 @@ set centre_x 40.0
 foreach entry $order {
     lassign $entry name model nets width length
     if {$length > 100} {set centre_x [expr {$length / 2.0 + 0.6}]}
-    place_turned [resistor_cell $model $width $length] $centre_x $y
+    place [resistor_cell $model $width $length] $centre_x $y 90
     foreach net $nets sign {-1 1} {
         set hx [expr {$centre_x + $sign * ($length / 2.0 + 0.28)}]
         rect m1 [expr {$hx - 0.24}] [expr {$y - 0.23}] [expr {$hx + 0.24}] [expr {$y + 0.23}]
@@ -456,64 +296,13 @@ foreach name [lsort [dict keys $capacitors]] {
 # Risers and tracks
 # ---------------------------------------------------------------------------
 
-set net_zones [dict create]
-dict for {key positions} $links {
-    lassign $key zone net
-    dict lappend net_zones $net $zone
-}
-dict for {net zones} $net_zones {
-    if {[llength $zones] > 1 && ![dict exists $risers $net]} {
-        error "$net is in zones $zones and has no riser"
-    }
-}
-set riser_ends [dict create]
-dict for {net x} $risers {
-    if {![dict exists $net_zones $net] || [llength [dict get $net_zones $net]] < 2} {
-        error "riser $net joins fewer than two zones"
-    }
-    set ys {}
-    foreach zone [dict get $net_zones $net] {
-        set y [dict get $track_y $zone $net]
-        via via2 $x $y
-        link $zone $net $x
-        lappend ys $y
-    }
-    set low  [tcl::mathfunc::min {*}$ys]
-    set high [tcl::mathfunc::max {*}$ys]
-    rect m3 [expr {$x - 0.1}] [expr {$low - 0.15}] [expr {$x + 0.1}] [expr {$high + 0.15}]
-    dict set riser_ends $net [list $low $high]
-}
-
-set track_extent [dict create]
-dict for {key positions} $links {
-    lassign $key zone net
-    set y  [dict get $track_y $zone $net]
-    set x1 [expr {[tcl::mathfunc::min {*}$positions] - 0.15}]
-    set x2 [expr {[tcl::mathfunc::max {*}$positions] + 0.15}]
-    rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-    dict set track_extent $zone $net [list $x1 $x2 $y]
-}
-dict for {zone nets} $track_y {
-    dict for {net y} $nets {
-        if {![dict exists $track_extent $zone $net]} {
-            error "track $net of $zone has no connection"
-        }
-    }
-}
+draw_risers_and_tracks
 
 # ---------------------------------------------------------------------------
 # Labels
 # ---------------------------------------------------------------------------
 
-proc track_point {zone net} {
-    global track_extent
-    lassign [dict get $track_extent $zone $net] x1 x2 y
-    return [list [expr {$x1 + 0.15}] $y]
-}
-
-# Ports, in the schematic's order
-set index 1
-foreach {name layer where} {
+row_ports {
     VIN  m1 T0
     VSS  m1 S3
     FB   m3 riser
@@ -522,26 +311,8 @@ foreach {name layer where} {
     VBP  m2 P1G
     VBN  m2 N3G
     HOLD m2 N2G
-} {
-    if {$where eq "riser"} {
-        set x [dict get $risers $name]
-        lassign [dict get $riser_ends $name] low high
-        set y [expr {($low + $high) / 2.0}]
-    } elseif {[dict exists $ties $where]} {
-        set x [expr {$ladder_x + 0.6}]
-        set y [lindex [dict get $ties $where] 1]
-    } else {
-        lassign [track_point $where $name] x y
-    }
-    port_label $name $layer $x $y $index
-    incr index
 }
-
-# Inner nets keep their schematic names in the extracted netlist
-foreach name {UPTAIL DOWNTAIL UPGATE LOCKUP LOCKDOWN UPSENSE UPCOMPARE DOWN DOWNREF SIGN FILTERED} {
-    lassign [dict get $riser_ends $name] low high
-    name_label $name m3 [dict get $risers $name] [expr {($low + $high) / 2.0}]
-}
+riser_labels {UPTAIL DOWNTAIL UPGATE LOCKUP LOCKDOWN UPSENSE UPCOMPARE DOWN DOWNREF SIGN FILTERED}
 lassign [track_point RZ FILTERCAP] x y
 name_label FILTERCAP m2 $x $y
 

@@ -2,38 +2,7 @@
 # capacitors.tcl  shared drawing for the MIM compensation blocks
 # ---------------------------------------------------------------------------
 
-# ---------------------------------------------------------------------------
-# Drawing helpers
-# ---------------------------------------------------------------------------
-
-# Coordinates are in um, snapped to the 5 nm grid
-proc snap {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc place {cell x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [snap $x]um [snap $y]um
-}
-
-proc port_label {name layer x y index} {
-    box values [snap [expr {$x - 0.05}]]um [snap [expr {$y - 0.05}]]um \
-        [snap [expr {$x + 0.05}]]um [snap [expr {$y + 0.05}]]um
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
+source [file join [file dirname [info script]] drawing.tcl]
 
 # ---------------------------------------------------------------------------
 # Sizes from the schematic
