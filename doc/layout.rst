@@ -160,6 +160,28 @@ compensation blocks read their device sizes from the schematic, so every
 GDS also depends on cells/CELL.spice and on the shared procedures in
 layout/lib/, and is redrawn when either changes.
 
+The procedures that more than one script uses are kept in layout/lib/, and
+each block's own placement stays in its script. The files are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - File
+     - Contents
+   * - drawing.tcl
+     - grid snap, rectangles, vias, tie lines, labels and ports, and the
+       MOS finger and straight resistor cells of the kit's generators
+   * - rows.tcl
+     - the metal3 channel of ldo_bias and ldo_divider, and the plan walk,
+       finger drawing, risers, tracks and ports of ldo_ea and ldo_slew
+   * - capacitors.tcl
+     - the schematic reader and the MIM array of the compensation blocks
+
+The GDS of every block was the same before and after the procedures were
+moved, by a KLayout XOR of every layer on the commit that moved them.
+
 7 Verification
 ==============
 

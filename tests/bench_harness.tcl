@@ -102,6 +102,24 @@ proc benchrun::run {bench circuit values {conditions {}}} {
     parse [execute bench_$bench [deck $bench $circuit $values $conditions]]
 }
 
+# A bench that instantiates its block itself takes the stand-in ahead of its
+# text rather than in place of the top-cell include
+proc benchrun::ahead {bench base overrides {circuit {}} {conditions {}}} {
+    variable root
+    if {$circuit eq ""} {
+        set circuit [standin standin_$bench.sp]
+    }
+    foreach {name value} [dict merge $base $overrides] {
+        set circuit [string map [list "{$name}" $value] $circuit]
+    }
+    set body [text [file join $root benches $bench.sp]]
+    set conditions [dict merge $benchrun::conditions $conditions]
+    dict with conditions {}
+    set deck [join [list "* $bench on a stand-in" \
+        ".param vdd=$vdd vlogic=$vlogic" ".temp $temp" $circuit $body] \n]
+    parse [execute bench_$bench $deck]
+}
+
 # One case of a bench: the base values with overrides, on the bench's own
 # stand-in (tests/cases/standin_BENCH.sp) unless a circuit is given
 proc benchrun::case {bench base overrides {conditions {}} {circuit {}}} {
@@ -148,6 +166,17 @@ proc benchrun::figure {figures name} {
         error "$name is \"$value\", not a number"
     }
     return $value
+}
+
+# Instance line of a deck or schematic as "model w l ng"
+proc benchrun::instance {path name} {
+    foreach line [split [text $path] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq $name} {
+            return [lrange $words 5 end]
+        }
+    }
+    error "$path holds no $name"
 }
 
 proc benchrun::absent {figures args} {

@@ -10,36 +10,12 @@ set ::base {
     cout 2p
 }
 
-# The bench instantiates ldo_ea itself, so the stand-in goes ahead of the
-# bench's text rather than in place of an include
 proc run_ea {overrides {circuit {}} {conditions {}}} {
-    if {$circuit eq ""} {
-        set circuit [benchrun::standin standin_ea.sp]
-    }
-    foreach {name value} [dict merge $::base $overrides] {
-        set circuit [string map [list "{$name}" $value] $circuit]
-    }
-    set bench [benchrun::text [file join $benchrun::root benches ea.sp]]
-    set conditions [dict merge $benchrun::conditions $conditions]
-    dict with conditions {}
-    set deck [join [list "* ea on a stand-in" \
-        ".param vdd=$vdd vlogic=$vlogic" ".temp $temp" $circuit $bench] \n]
-    benchrun::parse [benchrun::execute bench_ea $deck]
+    benchrun::ahead ea $::base $overrides $circuit $conditions
 }
 
 proc db {ratio} {
     return [expr {20 * log10($ratio)}]
-}
-
-# Instance line of a deck or schematic as "model w l ng"
-proc instance {path name} {
-    foreach line [split [benchrun::text $path] \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] eq $name} {
-            return [lrange $words 5 end]
-        }
-    }
-    error "$path holds no $name"
 }
 
 # ---------------------------------------------------------------------------
@@ -88,10 +64,10 @@ test bias_and_load_follow_the_schematics {
     set ea [file join $benchrun::root benches ea.sp]
     set bias [file join $benchrun::root cells ldo_bias.spice]
     foreach {replica original} {XVBP XMPA XVBN1 XMNB1 XVBN2 XMNB2 XVCN XMNC XVCP XMPP} {
-        check::equal [instance $ea $replica] [instance $bias $original]
+        check::equal [benchrun::instance $ea $replica] [benchrun::instance $bias $original]
     }
-    check::equal [instance $ea XPASS] \
-        [instance [file join $benchrun::root cells ldo_pass.spice] XM1]
+    check::equal [benchrun::instance $ea XPASS] \
+        [benchrun::instance [file join $benchrun::root cells ldo_pass.spice] XM1]
 }
 
 # ---------------------------------------------------------------------------

@@ -12,32 +12,8 @@ set ::base {
     down  30m
 }
 
-# The bench instantiates ldo_slew itself, so the stand-in goes ahead of the
-# bench's text rather than in place of an include
 proc run_slew {overrides {circuit {}} {conditions {}}} {
-    if {$circuit eq ""} {
-        set circuit [benchrun::standin standin_slew.sp]
-    }
-    foreach {name value} [dict merge $::base $overrides] {
-        set circuit [string map [list "{$name}" $value] $circuit]
-    }
-    set bench [benchrun::text [file join $benchrun::root benches slew.sp]]
-    set conditions [dict merge $benchrun::conditions $conditions]
-    dict with conditions {}
-    set deck [join [list "* slew on a stand-in" \
-        ".param vdd=$vdd vlogic=$vlogic" ".temp $temp" $circuit $bench] \n]
-    benchrun::parse [benchrun::execute bench_slew $deck]
-}
-
-# Instance line of a deck or schematic as "model w l ng"
-proc instance {path name} {
-    foreach line [split [benchrun::text $path] \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] eq $name} {
-            return [lrange $words 5 end]
-        }
-    }
-    error "$path holds no $name"
+    benchrun::ahead slew $::base $overrides $circuit $conditions
 }
 
 # ---------------------------------------------------------------------------
@@ -79,7 +55,7 @@ test bias_follows_the_schematic {
     set slew [file join $benchrun::root benches slew.sp]
     set bias [file join $benchrun::root cells ldo_bias.spice]
     foreach {replica original} {XVBP XMPA XVBN1 XMNB1 XVBN2 XMNB2} {
-        check::equal [instance $slew $replica] [instance $bias $original]
+        check::equal [benchrun::instance $slew $replica] [benchrun::instance $bias $original]
     }
 }
 
