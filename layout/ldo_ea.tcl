@@ -15,19 +15,7 @@ source [file join $here lib rows.tcl]
 
 # Every finger is drawn as a device of its own, w/ng wide, with the nets of
 # its schematic instance, so that sizes and connections follow the schematic
-set devices [dict create]
-foreach model {sg13_hv_pmos sg13_hv_nmos} {
-    foreach device [schematic_devices $schematic $model] {
-        lassign $device name nets parameters
-        if {[llength $nets] != 4} {
-            error "$schematic: $name has [llength $nets] nets, not D G S B"
-        }
-        set fingers [dict get $parameters ng]
-        dict set devices $name [dict create model $model nets $nets \
-            fingers $fingers length [dict get $parameters l] \
-            width [expr {[dict get $parameters w] / double($fingers)}]]
-    }
-}
+set devices [schematic_fingers $schematic]
 
 # ---------------------------------------------------------------------------
 # Floorplan

@@ -13,18 +13,10 @@ source [file join $here lib rows.tcl]
 # Devices from the schematic
 # ---------------------------------------------------------------------------
 
-set devices [dict create]
-foreach model {sg13_hv_pmos sg13_hv_nmos} {
-    foreach device [schematic_devices $schematic $model] {
-        lassign $device name nets parameters
-        if {[llength $nets] != 4} {
-            error "$schematic: $name has [llength $nets] nets, not D G S B"
-        }
-        if {[dict get $parameters ng] != 1} {
-            error "$schematic: $name has [dict get $parameters ng] fingers, and this script draws one"
-        }
-        dict set devices $name [dict create model $model nets $nets fingers 1 \
-            length [dict get $parameters l] width [dict get $parameters w]]
+set devices [schematic_fingers $schematic]
+dict for {name device} $devices {
+    if {[dict get $device fingers] != 1} {
+        error "$schematic: $name has [dict get $device fingers] fingers, and this script draws one"
     }
 }
 

@@ -27,6 +27,29 @@ proc channel_tracks {} {
 }
 
 # ---------------------------------------------------------------------------
+# Devices from the schematic
+# ---------------------------------------------------------------------------
+
+# Every MOS instance as a dict of its model, nets, finger count, length and
+# finger width (w/ng). The schematic reader is in capacitors.tcl.
+proc schematic_fingers {schematic} {
+    set devices [dict create]
+    foreach model {sg13_hv_pmos sg13_hv_nmos} {
+        foreach device [schematic_devices $schematic $model] {
+            lassign $device name nets parameters
+            if {[llength $nets] != 4} {
+                error "$schematic: $name has [llength $nets] nets, not D G S B"
+            }
+            set fingers [dict get $parameters ng]
+            dict set devices $name [dict create model $model nets $nets \
+                fingers $fingers length [dict get $parameters l] \
+                width [expr {[dict get $parameters w] / double($fingers)}]]
+        }
+    }
+    return $devices
+}
+
+# ---------------------------------------------------------------------------
 # Plan of rows and zones
 # ---------------------------------------------------------------------------
 
