@@ -179,8 +179,9 @@ following table.
    * - capacitors.tcl
      - the schematic reader and the MIM array of the compensation blocks
 
-The GDS of every block was the same before and after the procedures were
-moved, by a KLayout XOR of every layer on the commit that moved them.
+After the procedures were moved, the GDS of every block was compared with
+that of commit dd8d67a by a KLayout XOR of every layer, and no layer
+differed.
 
 7 Verification
 ==============
