@@ -164,16 +164,6 @@ check_placed
 # Ties, ladders and wells
 # ---------------------------------------------------------------------------
 
-# Rows served by each tie line, which spans them
-proc rows_of_tie {tie} {
-    global row_tie
-    set served {}
-    dict for {row name} $row_tie {
-        if {$name eq $tie} {lappend served $row}
-    }
-    return $served
-}
-
 proc span {row_list} {
     global row_extent
     set low  {}
