@@ -16,7 +16,7 @@ GDS        := $(LAYOUTS:layout/%.tcl=build/gds/%.gds)
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: build layout pictures sim test crossings clean
+.PHONY: build layout pictures sim test crossings mismatch curves clean
 .DELETE_ON_ERROR:
 
 # ---------------------------------------------------------------------------
@@ -121,6 +121,29 @@ mismatch: build
 	        > build/mismatch/$$bench.$$corner.table; \
 	    cat build/mismatch/$$bench.$$corner.table | tee -a build/mismatch/table.txt; \
 	done
+
+# Datasheet curves at tt, by hand and outside CI. Each bench writes its
+# waveform with curves=1, without mismatch samples, and matplotlib, which the project needs only here,
+# is installed into build/venv.
+CURVE_RUNS := loop:iload=0,10m:cload=200p psrr:iload=0,1m,10m:cload=200p \
+    loadstep:cload=50p,200p startup:iload=0,10m:cload=200p
+PLOT_PYTHON := build/venv/bin/python
+
+$(PLOT_PYTHON):
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet matplotlib
+
+curves: build $(PLOT_PYTHON)
+	@set -e; for run in $(CURVE_RUNS); do \
+	    bench=$${run%%:*}; options="--at curves=1"; \
+	    for pair in $$(echo $${run#*:} | tr : ' '); do options="$$options --at $$pair"; done; \
+	    echo "== signoff sim $(CONFIG) $$bench --corner tt $$options"; \
+	    signoff sim $(CONFIG) $$bench --corner tt $$options --samples 0 -j $(JOBS) > build/curves.$$bench.log 2>&1 \
+	        || echo "   a row missed or a run failed, see build/curves.$$bench.log"; \
+	done
+	signoff sim $(CONFIG) trim --corner tt -j $(JOBS) > build/curves.trim.log 2>&1 \
+	    || echo "   a row missed or a run failed, see build/curves.trim.log"
+	$(PLOT_PYTHON) scripts/plot_curves.py build/signoff doc
 
 clean:
 	rm -rf build spec

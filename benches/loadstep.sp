@@ -2,6 +2,9 @@
 
 * ---- conditions -------------------------------------------------------------
 .param cload=50p
+* curves=1 writes the waveform for the datasheet plots
+.param curves=0
+.csparam curves_on={curves}
 .option method=gear
 
 * ---- sources ----------------------------------------------------------------
@@ -37,8 +40,12 @@ XEAS VIN 0 INPS VREFS GATES VBPS VBNS VCNS VCPS HOLDS ldo_ea
 VGATES VIN GATES 0.9
 
 .control
-save v(VOUT) i(VGATES)
+save v(VOUT) i(VGATES) v(LOADSET)
 tran 5n 60u 0 10n
+
+if curves_on > 0
+  wrdata curve_loadstep.txt v(VOUT) v(LOADSET)
+end
 
 * side copy, settled
 meas tran gate_sink_a find i(VGATES) at=19u

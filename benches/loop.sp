@@ -2,6 +2,9 @@
 
 * ---- conditions -------------------------------------------------------------
 .param iload=0 cload=50p
+* curves=1 writes the waveform for the datasheet plots
+.param curves=0
+.csparam curves_on={curves}
 
 * ---- sources ----------------------------------------------------------------
 VIN VIN 0 {vdd}
@@ -54,6 +57,9 @@ let ti = -io/(io+1)
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let loop_db = db(t)
 let loop_deg = 180/pi*cph(t)
+if curves_on > 0
+  wrdata curve_loop.txt loop_db loop_deg
+end
 meas ac crossover_hz when loop_db=0 fall=last
 meas ac phase_deg find loop_deg when loop_db=0 fall=last
 let phase_margin_deg = 180 + phase_deg

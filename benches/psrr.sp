@@ -2,6 +2,9 @@
 
 * ---- conditions -------------------------------------------------------------
 .param iload=10m cload=200p
+* curves=1 writes the waveform for the datasheet plots
+.param curves=0
+.csparam curves_on={curves}
 
 * ---- sources ----------------------------------------------------------------
 VIN VIN 0 DC {vdd} AC 1
@@ -34,6 +37,9 @@ if vout_v < 1.0 or vout_v > 1.4
 else
   ac dec 20 10 10meg
   let psrr_db = -db(v(VOUT))
+  if curves_on > 0
+    wrdata curve_psrr.txt psrr_db
+  end
   meas ac psrr_dc_db find psrr_db at=10
   meas ac psrr_100k_db find psrr_db at=100k
   meas ac psrr_1meg_db find psrr_db at=1meg

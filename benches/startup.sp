@@ -2,6 +2,9 @@
 
 * ---- conditions -------------------------------------------------------------
 .param iload=0 cload=50p ramp=10u
+* curves=1 writes the waveform for the datasheet plots
+.param curves=0
+.csparam curves_on={curves}
 * chip bias and reference, and how long IBIAS arrives after the ramp's end
 * (0: IBIAS rises with VIN)
 .param ibias=2u vref=0.4 bias_delay=0
@@ -41,6 +44,10 @@ CLOAD VOUT 0 {cload}
 .control
 save v(VIN) v(VOUT) v(xdut.hold)
 run
+
+if curves_on > 0
+  wrdata curve_startup.txt v(VIN) v(VOUT) v(xdut.hold)
+end
 
 * ---- peak and settling ------------------------------------------------------
 let vout_peak_v = vecmax(v(VOUT))

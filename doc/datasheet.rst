@@ -1,0 +1,314 @@
+===========================================================
+cahoot-rail: 1.20 V capacitor-less LDO for IHP SG13G2
+===========================================================
+
+1 Description
+=============
+
+cahoot-rail is a low-dropout regulator for on-chip logic. It takes 1.62 V to
+1.98 V and makes a trimmed 1.20 V rail for 0 mA to 10 mA, with only the 50 pF
+to 200 pF of the logic's own capacitance on the output. It needs no external
+capacitor and no bleeder current. A feedforward capacitor across the upper
+leg of the feedback divider puts a zero-pole pair at the zero-load crossover,
+so the loop is stable with the divider's own 26.6 uA as the only load.
+
+Features:
+
+- 1.62 V to 1.98 V input, 1.20 V output, 0 mA to 10 mA
+- stable with 50 pF to 200 pF on the rail and no minimum load
+- 4-bit trim in 8 mV steps, set by static pins
+- start-up hold that keeps the pass device off until the input, IBIAS and
+  the amplifier are ready, so a missing or late bias current is safe
+- slew drive for load releases and steps, cut off in small signal
+- quiescent current of 66 uA at zero load (tt, 27 C)
+- drawn from the kit's device generators, except the pass device
+
+2 Block diagram
+===============
+
+The regulator contains seven blocks, each a SPICE subcircuit in cells/.
+
+.. code-block:: text
+
+    VIN ──┬───────────────────────┬───────────────────────────┐
+          │                       │                           │
+    IBIAS ┴─► ldo_bias ──bias──► ldo_ea ─── GATE ──┬─────► ldo_pass ──┬──► VOUT
+              start-up hold ───►  │ INN  INP       │                  │
+                   │              │  ▲    ▲        ├── ldo_miller ────┤
+                   └─ HOLD ──► ldo_slew ──┼─ GATE ─┘   Cc + Rz         │
+                                  ▲       │ FB                         │
+    VREF ─────────────────────────┴───────┼                            │
+    TRIM[3:0] ──► ldo_divider ────────────┘  ◄──────────────── VOUT ───┤
+                    └── FFN ── ldo_feedforward (Cff) ──────── VOUT ────┘
+
+The blocks are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Block
+     - Function
+   * - ldo_bias
+     - constant-gm reference (gm = ln K / R on rppd), cascode bias, start-up
+       kick, start-up hold released by a VIN comparator, an IBIAS check and a
+       replica of the amplifier's input
+   * - ldo_ea
+     - PMOS-input folded-cascode amplifier with a tail boost that tracks the
+       load, and a GATE pull-up while HOLD is asserted
+   * - ldo_pass
+     - PMOS pass device, 2.5 mm by 0.5 um in 250 fingers
+   * - ldo_miller
+     - Cc of 1.5 pF with Rz of 20 kOhm from GATE to VOUT
+   * - ldo_feedforward
+     - Cff of 11.4 pF from VOUT to FFN
+   * - ldo_divider
+     - rppd string of 45 units with 16 taps, tree multiplexer and level
+       shifters for the trim pins
+   * - ldo_slew
+     - pulls GATE up or down while FB is outside a window around VREF, held
+       off by HOLD
+
+3 Pins
+======
+
+The pins are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 30 42
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VIN
+     - supply
+     - 1.62 V to 1.98 V
+     - input supply
+   * - VSS
+     - ground
+     - 0 V
+     - ground and substrate
+   * - VOUT
+     - output
+     - 1.20 V
+     - regulated rail, 0 mA to 10 mA, 50 pF to 200 pF
+   * - VREF
+     - input
+     - 0.40 V
+     - reference, gate load only
+   * - IBIAS
+     - input
+     - 2 uA into the pin
+     - bias current from the chip's reference
+   * - TRIM3 to TRIM0
+     - input
+     - 0 V, or 1.08 V to 1.32 V
+     - two's complement trim code, 0000 when low or unpowered
+
+4 Operating conditions
+======================
+
+The rows of section 5 hold over the conditions of the following table. The
+start-up rows with their bias errors cover the IBIAS and VREF ranges, and
+the benches feed each input through the source impedance given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 34
+
+   * - Condition
+     - Min
+     - Max
+     - Note
+   * - VIN
+     - 1.62 V
+     - 1.98 V
+     - fed through 0.1 Ohm in the start-up bench
+   * - Junction temperature
+     - -40 C
+     - 125 C
+     -
+   * - Load current
+     - 0 mA
+     - 10 mA
+     - no minimum load
+   * - Capacitance on VOUT
+     - 50 pF
+     - 200 pF
+     - the logic's own, nothing else
+   * - IBIAS
+     - 1 uA
+     - 3 uA
+     - 2 uA nominal, 10 MOhm across the source in the benches
+   * - VREF
+     - 0.38 V
+     - 0.42 V
+     - 0.40 V nominal, fed through 20 kOhm
+   * - Trim pin high level
+     - 1.08 V
+     - 1.32 V
+     - driven through 1 kOhm in the benches
+
+The locked corners are given in the following table. Resistors,
+capacitors and bipolar devices take the kit's worst-case corner with the slow
+process and its best-case corner with the fast one. Mismatch runs take 30
+samples with fixed seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Process
+     - VIN
+     - Temperature
+     - Trim high level
+   * - tt
+     - typical
+     - 1.80 V
+     - 27 C
+     - 1.20 V
+   * - ss_cold
+     - slow, wcs passives
+     - 1.62 V
+     - -40 C
+     - 1.08 V
+   * - ff_hot
+     - fast, bcs passives
+     - 1.98 V
+     - 125 C
+     - 1.32 V
+
+Six crossings beyond these (slow and fast process at both temperature ends
+and both supply ends, and transistors against passives of the opposite
+corner) are run outside CI by ``make crossings`` (section 9).
+
+5 Electrical characteristics
+============================
+
+@CHARACTERISTICS@
+
+6 Typical curves
+================
+
+The curves below were made by ``make curves`` (section 9), which runs the
+benches at tt with their waveform written out and plots them with
+scripts/plot_curves.py. The blocks are the extracted layouts and the pass
+device is its schematic, as in the characteristics.
+
+@CURVES@
+
+7 Trim procedure
+================
+
+The output is trimmed once, at test, by the code on TRIM3 to TRIM0. Each code
+step moves the divider tap by a fixed fraction of the output, 8 mV at 1.20 V,
+so the code follows the ratio of the target to the untrimmed output rather
+than their difference.
+
+1. Tie TRIM3 to TRIM0 low (code 0000) and apply VIN = 1.80 V at 27 C.
+2. Load VOUT with 1 mA and let it settle.
+3. Measure VOUT0.
+4. Compute k = round((1.200 V x 1.200 V / VOUT0 - 1.200 V) / 8 mV).
+5. Reject the part if k is below -8 or above +7, because the 4-bit code would
+   wrap.
+6. Write k as a 4-bit two's complement code, TRIM3 the sign bit. A pin is
+   high at 1.08 V to 1.32 V (the logic's supply) and low at 0 V. Code 0111
+   gives +56 mV and code 1000 gives -64 mV at nominal.
+7. Hold the code for the life of the part. The pins are static levels and
+   draw no current once settled.
+
+The trim bench (benches/trim.tcl) runs exactly these steps on every mismatch
+sample and then sweeps the trimmed output from -40 C to 125 C.
+Unpowered or floating pins must be avoided, because a floating gate of the
+level shifters can take any code. Tie every unused pin low.
+
+8 Application notes
+===================
+
+8.1 Load and capacitance
+------------------------
+
+Every row assumes a load that draws 0 mA to 10 mA from VOUT with 50 pF to
+200 pF of on-chip capacitance beside it, and nothing else on the rail.
+A larger capacitor moves the output pole below the crossover at zero load and
+costs phase margin. A load that stops conducting below about 0.2 V, as logic
+does, is assumed by the start-up rows.
+
+8.2 IBIAS missing or late
+-------------------------
+
+The start-up hold keeps GATE at VIN, and the pass device off, until IBIAS is
+present. With IBIAS absent the output stays at @NOBIAS@ (row nobias_vout).
+When IBIAS arrives 40 us after the VIN ramp, the output settles within
+@LATE_TIME@ of its arrival and peaks at @LATE_PEAK@ (rows startup_late_time
+and startup_late_peak). No sequencing between VIN and IBIAS is needed.
+
+8.3 VREF out of range
+---------------------
+
+The output is 3 x VREF times the trim ratio, so an error of VREF passes to
+the output in proportion. The start-up rows cover VREF from 0.38 V to 0.42 V.
+Outside that range the hold's replica may not release (low VREF) or the
+amplifier's input pair may leave its range (high VREF), and no row covers it.
+
+8.4 Supply rejection above the crossover
+----------------------------------------
+
+PSRR falls with frequency above about 1 kHz as the loop gain falls, and the
+rows hold it at 100 kHz and 10 mA only. At light load and above the
+crossover the rail follows VIN more closely. Above a few MHz PSRR turns
+negative, because the pass device's Cgs couples VIN onto GATE, which the
+amplifier no longer holds, and the ripple on VOUT then exceeds the ripple on
+VIN. Section 6 gives the curves at 0 mA, 1 mA and 10 mA. A supply with
+ripple above 1 MHz must be filtered before VIN.
+
+8.5 Quiescent current at the fast corner
+----------------------------------------
+
+The quiescent-current row holds at tt. At ff_hot the constant-gm bias and
+the divider draw more, @IQ_FF@ in the mismatch samples, and a budget for the
+worst corner must take that figure.
+
+8.6 Logic
+---------
+
+The regulator contains no clocked or synthesised logic. The trim pins are
+static levels decoded by transistors in ldo_divider, so there is no
+place-and-route flow and no timing check for this block.
+
+9 Verification
+==============
+
+Every figure in this datasheet comes from ngspice 45 with the kit's device
+models. The bias block, the amplifier, the slew drive, the divider and both
+compensation blocks are simulated from their drawn layouts, extracted by
+Magic with capacitance only, and the pass device from its schematic with an
+estimated gate wire load. signoff, the project's sign-off command, runs every
+bench at the three corners and with mismatch samples where a row asks for
+them, and holds each figure to its row. Only its verdict SIGNOFF PASS is
+signed off. Each drawn block also passes the kit's KLayout DRC with zero
+errors and netgen LVS, and the project's own rule script (LU.b and the
+wide-line spacing rules).
+
+The runs outside CI are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Command
+     - Runs
+   * - ``make crossings``
+     - every row at the three corners and six crossings
+   * - ``make mismatch``
+     - each bench with 30 mismatch samples at its worst load, at tt and at
+       its worst corner (min, mean and sigma in the mismatch table)
+   * - ``make curves``
+     - the curves of section 6
+   * - ``make longstep``
+     - the model on a long pseudo-random load-step sequence (section 10)
+   * - ``make ripple``
+     - the model's ripple spectra (section 10)
