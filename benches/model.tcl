@@ -275,15 +275,15 @@ proc ::modelbench::amplifier_lines {load gate fb vout} {
 VINA_@L@    VINA_@L@    0           DC {vdd} AC 0
 VREF0_@L@   VREF0_@L@   0           0.4
 RREF_@L@    VREF0_@L@   VREF_@L@    20k
-IBIAS_@L@   VINA_@L@    IBIAS_@L@   2u
-RBIAS_@L@   VINA_@L@    IBIAS_@L@   10Meg
+IBIAS_@L@   VINL_@L@    IBIAS_@L@   2u
+RBIAS_@L@   VINL_@L@    IBIAS_@L@   10Meg
 XBIAS_@L@ VINA_@L@ 0 IBIAS_@L@ VREF_@L@ VBP_@L@ VBN_@L@ VCN_@L@ VCP_@L@ HOLD_@L@ ldo_bias
 XEA_@L@ VINA_@L@ 0 INP_@L@ VREF_@L@ OUT_@L@ VBP_@L@ VBN_@L@ VCN_@L@ VCP_@L@ HOLD_@L@ ldo_ea
 XSLEW_@L@ VINA_@L@ 0 INP_@L@ VREF_@L@ OUT_@L@ VBP_@L@ VBN_@L@ HOLD_@L@ ldo_slew
 VMEAS_@L@   OUT_@L@     GATE_@L@    DC 0
 VEXC_@L@    GATE_@L@    SHORT_@L@   DC 0 AC 0
 CSHORT_@L@  SHORT_@L@   0           1
-* the pass gate as load, on its own supply
+* the pass gate as load, and IBIAS, on a supply of their own
 VINL_@L@    VINL_@L@    0           DC {vdd}
 VLOUT_@L@   LOUT_@L@    0           DC @VOUT@
 XLOAD_@L@ VINL_@L@ 0 GATE_@L@ LOUT_@L@ ldo_pass
@@ -416,6 +416,16 @@ proc ::modelbench::block_phasors {} {
         sense_miller_gate sense_miller_out sense_divider_tap}
 }
 
+# The servo must hold GATE within 20 mV of its loop level at both loads
+proc ::modelbench::held {scalars levels} {
+    foreach load {zero full} {
+        set gate [dict get $scalars ${load}_amp_gate]
+        if {abs($gate - [dict get $levels ${load}_gate]) > 0.02} {
+            error "modelbench: the amplifier holds GATE at $gate V, not at its loop level [dict get $levels ${load}_gate] V"
+        }
+    }
+}
+
 # ---------------------------------------------------------------------------
 # Small-signal values of each block
 # ---------------------------------------------------------------------------
@@ -473,6 +483,9 @@ proc ::modelbench::pole {re im index} {
 
 # Raw small-signal values of every block, in SI units. Signs follow the
 # deck: i(V) is the current into the source's positive node from the circuit.
+# Cgd is read from the gate current with the drain driven. The drain current
+# with the gate driven holds gm's own phase lag, which at 10 mA outweighs
+# Cgd at 1 MHz and gave a negative Cgd at ff_hot.
 proc ::modelbench::measure {scalars phasors} {
     variable low
     variable high
@@ -488,7 +501,7 @@ proc ::modelbench::measure {scalars phasors} {
         set gm  [expr {-[re $phasors drive_${load}_pass_drain $low]}]
         set gds [expr {-[re $phasors sense_${load}_pass_drain $low]}]
         set cgs [capacitance $phasors supply_${load}_pass_gate]
-        set cgd [capacitance $phasors drive_${load}_pass_drain]
+        set cgd [capacitance $phasors sense_${load}_pass_gate]
         set total [capacitance $phasors drive_${load}_pass_gate -1]
         set drain [capacitance $phasors sense_${load}_pass_drain -1]
         dict set result pass $load [dict create current $current gm $gm gds $gds \
@@ -639,7 +652,7 @@ proc ::modelbench::two_point {x1 y1 x2 y2} {
 # A parasitic that comes out slightly negative is rounding and is taken as
 # zero. One that is negative by more than a hundredth of its scale is not.
 proc ::modelbench::parasitic {name value scale} {
-    if {$value >= 0} {
+    if {[number $value] >= 0} {
         return $value
     }
     if {-$value <= 0.01 * abs($scale)} {
@@ -649,7 +662,7 @@ proc ::modelbench::parasitic {name value scale} {
 }
 
 proc ::modelbench::positive {name value} {
-    if {!($value > 0)} {
+    if {!([number $value] > 0)} {
         error "modelbench: $name of $value is not positive"
     }
     return $value
@@ -728,6 +741,9 @@ proc ::modelbench::fit {blocks levels vdd temp} {
     # supply
     dict set parameters i_quiescent [parasitic i_quiescent \
             [expr {[dict get $amp_zero supply] + [dict get $divider supply]}] 1e-6]
+    dict for {name value} $parameters {
+        number $value
+    }
     return $parameters
 }
 
@@ -831,12 +847,7 @@ proc ::modelbench::run {} {
     set indices [list $::modelbench::low $::modelbench::high $::modelbench::top]
     set scalars [readings $text [block_scalars]]
     set phasors [phasors [readings $text [phasor_names [block_phasors] $indices]] [block_phasors] $indices]
-    foreach load {zero full} {
-        set gate [dict get $scalars ${load}_amp_gate]
-        if {abs($gate - [dict get $levels ${load}_gate]) > 0.02} {
-            error "modelbench: the amplifier holds GATE at $gate V, not at its loop level [dict get $levels ${load}_gate] V"
-        }
-    }
+    held $scalars $levels
     set blocks [measure $scalars $phasors]
     set parameters [fit $blocks $levels $vdd $temp]
 
