@@ -574,7 +574,7 @@ proc ::modelbench::thermal_voltage {temp} {
     return [expr {$boltzmann * ($temp + 273.15) / $charge}]
 }
 
-# Saturation factor of the model's pass current and its log derivative
+# Saturation factor of the model's pass current
 proc ::modelbench::saturation {vsd lambda} {
     variable vdsat
     return [expr {(1 + $lambda * $vsd) * tanh($vsd / $vdsat)}]
@@ -813,6 +813,44 @@ proc ::modelbench::psrr_error {model transistors} {
 }
 
 # ---------------------------------------------------------------------------
+# Parameter files
+# ---------------------------------------------------------------------------
+
+proc ::modelbench::parameter_text {parameters title} {
+    set text "# $title\n"
+    foreach name [lsort [dict keys $parameters]] {
+        append text [format "%-16s %.10g\n" $name [dict get $parameters $name]]
+    }
+    return $text
+}
+
+# A parameter file as parameter_text writes it, comments aside
+proc ::modelbench::read_parameters {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set parameters {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[llength $line] != 2} {
+            error "modelbench: $path holds the line \"$line\""
+        }
+        lassign $line name value
+        if {[dict exists $parameters $name]} {
+            error "modelbench: $path sets $name twice"
+        }
+        dict set parameters $name [number $value]
+    }
+    if {![dict size $parameters]} {
+        error "modelbench: $path sets no parameter"
+    }
+    return $parameters
+}
+
+# ---------------------------------------------------------------------------
 # One corner
 # ---------------------------------------------------------------------------
 
@@ -865,11 +903,8 @@ proc ::modelbench::run {} {
         phase_margin_full_deg    [dict get $model margin_full_deg] \
         crossover_zero_hz        [dict get $model crossover_zero_hz] \
         crossover_full_hz        [dict get $model crossover_full_hz]]
-    set file [open [file join $folder parameters.txt] w]
-    dict for {name value} $parameters {
-        puts $file [format "%-16s %.6g" $name $value]
-    }
-    close $file
+    write [file join $folder parameters.txt] [parameter_text $parameters \
+            "Model parameters at [setting SIGNOFF_CORNER], written by benches/model.tcl"]
     foreach {name value} $figures {
         puts [format "%-24s = %.6g" $name $value]
     }

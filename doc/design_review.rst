@@ -78,8 +78,12 @@ The findings of the plan review are given in the following table.
      - high
      - The model will hold Cgs and Cgd against load current.
      - model at every corner, and a test that removing Cgd moves the model's
-       PSRR by more than 2 dB
-     - Not built yet, listed in signoff/pending (model, model_fault).
+       PSRR by more than 2 dB (tests/test_model_cgd.tcl)
+     - Model against transistors within 0.25 dB to 0.41 dB at the three
+       corners (cahoot-rail: behavioural model, section 3). Removing Cgd
+       moves the model's PSRR by only 1.6 dB to 1.8 dB, so the test is a
+       listed miss, and the planted fault is caught by the model's margin
+       at 10 mA instead (section 5 there).
    * - 5
      - At ff_hot, 50 pF, the 0.1 to 10 mA step with W 4 mm and an 8 uA tail
        slews GATE too slowly, 304 mV of undershoot.

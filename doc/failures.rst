@@ -649,3 +649,18 @@ the pull-up window shrinks to 7.2 mV and the amplifier's offset put FB
 4.6 mV high. A wider pull-up ratio rang with 200 pF, and a bleed that
 flattens the window over temperature raised the release peak at ff_hot to
 1.328 V. Neither was kept.
+
+32 Negative Cgd in the model fit at ff_hot
+==========================================
+
+The first model bench read the pass Cgd from the drain current with the gate
+driven, at 1 MHz. ``signoff sim signoff/cahoot_rail.toml model --corner
+ff_hot`` on the working tree that became the model's first commit stopped
+with cgd_strong of -0.43 pF, and at tt the same reading gave 0.16 pF at
+10 mA against 0.45 pF at 0 mA. At 10 mA the pass gm of about 47 mS has a
+phase lag of its own, and a lag of a few thousandths of a degree outweighs
+the 3 uS of Cgd at 1 MHz. Cgd is now read from the gate current with the
+drain driven, which holds no gm, and gave 0.41 pF to 0.46 pF at tt and
+0.43 pF to 0.46 pF at ff_hot. The model's PSRR error at tt moved from
+0.36 dB to 0.35 dB.
+

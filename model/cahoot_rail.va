@@ -86,14 +86,17 @@ module cahoot_rail(VIN, VSS, VOUT, VREF, IBIAS, TRIM3, TRIM2, TRIM1, TRIM0);
 
         // ---- pass device ----------------------------------------------------
         // EKV-style current, q is the inversion level at the source
-        vsg = V(VIN, GATE);
-        vsd = V(VIN, VOUT);
-        u   = (vsg - vt_pass) / (2 * n_pass * ut);
-        q   = max(u, 0) + ln(1 + exp(-abs(u)));
+        vsg        = V(VIN, GATE);
+        vsd        = V(VIN, VOUT);
+        u          = (vsg - vt_pass) / (2 * n_pass * ut);
+        q          = max(u, 0) + ln(1 + exp(-abs(u)));
         sigma      = 1 - exp(-q);
         saturation = (1 + lambda_pass * vsd) * tanh(vsd / vdsat_pass);
         i_pass     = is_pass * q * q * saturation;
 
+        // Cgs and Cgd go from their weak to their strong inversion values
+        // with sigma. They are written as C(bias) * ddt(V), which is exact in
+        // small signal but does not conserve charge in a transient.
         I(VIN, VOUT)  <+ i_pass;
         I(VIN, GATE)  <+ (cgs_weak + (cgs_strong - cgs_weak) * sigma) * ddt(V(VIN, GATE));
         I(GATE, VOUT) <+ (cgd_weak + (cgd_strong - cgd_weak) * sigma) * ddt(V(GATE, VOUT));

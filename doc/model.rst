@@ -1,0 +1,213 @@
+================================
+cahoot-rail: behavioural model
+================================
+
+The Verilog-A model ``model/cahoot_rail.va`` stands for the regulator in runs
+that are too long for transistors, such as long load-step sequences and ripple
+spectra. It has the ports of the top cell cahoot_rail and is compiled by
+OpenVAF into ``build/model/cahoot_rail.osdi`` by ``make build``. Decks load it
+with ``pre_osdi`` and give its parameters on a ``.model`` card. Every
+parameter that sets the small-signal behaviour is fitted at each corner by
+the model bench ``benches/model.tcl`` from block runs on the same netlists
+that the other benches simulate, so the drawn blocks enter as their extracted
+layouts.
+
+1 Model
+=======
+
+The model is written as the equations of the blocks. The pass device carries
+an EKV-style current, is q^2 (1 + lambda VSD) tanh(VSD / vdsat), where q is
+the inversion level ln(1 + exp((VSG - VT) / (2 n Ut))). Its gm and gds follow
+from this current, so the output pole moves with the load. Cgs (to VIN) and
+Cgd (to VOUT) move from their weak to their strong inversion values with
+sigma = 1 - exp(-q), and Cdb sits between VOUT and VIN, since the bulk is at
+VIN.
+
+The error amplifier is a transconductance with one inner pole, limited to
+i_slew and to the swing that the folded cascode allows. Its output
+conductance is split into a part to VIN and a part to VSS, which carries the
+amplifier's share of the supply path. The load-tracking boost adds gm_boost,
+g_up_boost and g_down_boost in proportion to tanh(I_pass / i_boost). The slew
+drive adds i_pull_up or i_pull_down only outside its window, so small signal
+sees almost none of it. The Miller block is Rz in series with Cc from GATE to
+VOUT. The divider is a resistor of r_divider with its code 0000 tap at ratio,
+Cff across the upper leg, c_tap on the tap and r_mux to FB. The trim code
+scales the tap by 1 / (1 + trim_step x code).
+
+The parameters are given in the following table. Those marked fitted are
+measured at each corner, and the others keep the design values of the cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Parameter
+     - Meaning
+     - Source
+   * - is_pass, vt_pass, n_pass
+     - pass current scale, threshold and slope factor
+     - fitted, gm/I at 0 mA and 10 mA, VSG at 10 mA
+   * - lambda_pass
+     - pass output conductance
+     - fitted, gds/I at 10 mA
+   * - vdsat_pass
+     - knee of the pass current in VSD, 0.1 V
+     - design value
+   * - cgs_weak, cgs_strong, cgd_weak, cgd_strong
+     - pass Cgs and Cgd at both ends of sigma
+     - fitted, at 0 mA and 10 mA
+   * - cdb_pass, c_wire
+     - pass drain to VIN, gate wire load to VSS
+     - fitted, at 10 mA
+   * - gm_amp, g_up, g_down and their boost terms
+     - amplifier gm, output conductance to VIN and to VSS
+     - fitted, at the loop's GATE level at 0 mA and 10 mA
+   * - c_up, c_down, c_in, f_amp
+     - amplifier output capacitance to VIN and to VSS, input capacitance,
+       inner pole
+     - fitted, at 10 mA
+   * - i_boost
+     - pass current where the boost saturates, 2 mA
+     - design value
+   * - i_slew, head_up, head_down, i_pull_up, i_pull_down, windows
+     - large-signal limits of the amplifier and the slew drive
+     - design values
+   * - rz, cc, c_miller_gate, c_miller_out
+     - Miller block and its shunts to VSS
+     - fitted
+   * - cff, c_ff_out
+     - feedforward capacitor and its shunt on VOUT
+     - fitted
+   * - r_divider, ratio, r_mux, c_tap
+     - divider, code 0000 tap, mux and tap capacitance
+     - fitted
+   * - i_quiescent
+     - current from VIN of the bias, amplifier, slew drive and level shifters
+     - fitted, at 0 mA
+
+2 Model bench
+=============
+
+The model bench is a command bench of signoff/cahoot_rail.toml. At each corner
+it runs three decks in its own run folder.
+
+1. The regulator on transistors at the row's load and capacitance (10 mA,
+   200 pF) gives PSRR at 100 kHz, as the psrr bench measures it, and the
+   levels of VOUT, GATE and FB. A second operating point at 0 mA gives the
+   levels at zero load.
+2. Each block runs alone at the levels that it has in the loop. The pass
+   device and the amplifier run at both loads. The amplifier runs with its own
+   ldo_bias and ldo_slew, and a servo on INP that is closed only at DC holds
+   its output at the loop's GATE level, so the boost sees the right gate
+   voltage. Three AC runs drive VIN, then each block's first port, then its
+   second port, and the currents at the ports give gm, the conductances at
+   1 kHz, the capacitances at 1 MHz and the amplifier's inner pole from its
+   phase lag at 10 MHz.
+3. The fitted model runs in the PSRR deck and in two loop decks at 0 mA and at
+   the row's load. The loop gain is read at the amplifier's input: with VREF
+   driven, FB / VREF is T / (1 + T).
+
+The bench exits with an error when ngspice reports an error, a value is
+missing, printed twice or not a number, VOUT does not regulate, the servo
+misses the GATE level by more than 20 mV, or a fit is undecided. A fit is
+undecided when gm/I does not fall between the two loads as an EKV device
+allows, when two points of a straight-line fit lie closer than 0.05 apart,
+when a transconductance is not positive, or when a capacitance or resistance
+comes out negative by more than a hundredth of its scale. The fitted
+parameters are kept in the run folder as parameters.txt.
+
+The bench prints the figures in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Figure
+     - Meaning
+   * - psrr_100k_error_db
+     - model minus transistors, PSRR at 100 kHz, absolute, in dB
+   * - psrr_100k_db
+     - the model's PSRR at 100 kHz
+   * - transistor_psrr_100k_db
+     - the transistors' PSRR at 100 kHz
+   * - phase_margin_zero_deg, phase_margin_full_deg
+     - the model's phase margin at 0 mA and at the row's load
+   * - crossover_zero_hz, crossover_full_hz
+     - the model's crossover at 0 mA and at the row's load
+
+3 Results
+=========
+
+The figures below come from ``signoff sim signoff/cahoot_rail.toml model
+--corner CORNER -j 2`` at 10 mA and 200 pF, on the working tree that became
+the commit adding this note. Each corner took about 23 s on one thread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - PSRR 100 kHz, transistors (dB)
+     - PSRR 100 kHz, model (dB)
+     - Error (dB)
+     - Margin at 0 mA, model (deg)
+     - Margin at 10 mA, model (deg)
+     - Crossover at 10 mA, model (MHz)
+   * - tt
+     - 23.43
+     - 23.09
+     - 0.35
+     - 47.5
+     - 62.9
+     - 8.42
+   * - ss_cold
+     - 21.45
+     - 21.21
+     - 0.25
+     - 50.7
+     - 78.4
+     - 7.17
+   * - ff_hot
+     - 24.76
+     - 24.35
+     - 0.41
+     - 46.5
+     - 59.9
+     - 8.02
+
+The loop bench on transistors at tt and 200 pF (``signoff sim
+signoff/cahoot_rail.toml loop --corner tt --at iload=0,10m --at cload=200p
+--samples 0``, same working tree) gave 47.4 degrees at 662 kHz at 0 mA and
+65.0 degrees at 8.10 MHz at 10 mA. The loop was not compared at the other
+corners.
+
+4 Limits
+========
+
+Cgs, Cgd and the amplifier's capacitances are written as C(bias) x ddt(V).
+They are exact in small signal but do not conserve charge, so a transient
+that swings VSG far from one operating point moves charge slightly wrong.
+The model has no start-up hold, so GATE is not held at VIN while VIN rises,
+and the slew drive keeps the design values of its windows and currents at
+every corner. The trim code scales the code 0000 tap, which ignores the small
+change of the Cff pair when the tap moves. The resistive part of the slew
+drive's input filter at FB is left out, because it loads FB by less than
+3 uS at 1 MHz.
+
+5 Planted faults
+================
+
+The pass Cgd was expected to weigh more than it does. Design review case 4
+found that a model without Cgs and Cgd read PSRR at 100 kHz 3.4 dB high at
+ff_hot. Here, the fitted model without Cgd reads 24.69 dB at tt, 22.77 dB at
+ss_cold and 26.10 dB at ff_hot, 1.6 dB to 1.8 dB above the fitted model, and
+without both Cgs and Cgd 26.31 dB at ff_hot, which is 1.6 dB above the
+transistors. The same runs dropped the margin at 10 mA to 25.4 degrees,
+30.1 degrees and 27.6 degrees. The planted fault model_cgd_removed is
+therefore caught by the model's own margin row and not by model_psrr, and
+the test that removing Cgd moves PSRR by more than 2 dB is a listed miss.
+
+The circuit fault cc_area_slip doubles the drawn Cc. The fitted model at
+ff_hot with Cc doubled read 20.59 dB at 100 kHz, and the model's own row on
+PSRR at 100 kHz (at least 20 dB at every corner) catches it where the
+margin is thinnest.

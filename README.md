@@ -133,6 +133,7 @@ The project needs these tools, which the machine provides:
 | IHP SG13G2 PDK in $PDK_ROOT | device models |
 | tclsh, make, patch | scripts, build and planted faults (installed by scripts/setup.sh) |
 | Magic 8.3 | layouts, from the kit's device generators |
+| OpenVAF | compiles the Verilog-A model model/cahoot_rail.va into build/model/cahoot_rail.osdi |
 | KLayout's Python module, in $PYTHON_EXE | EXTBlock over the rppd resistors, layout pictures, own layout rule script (doc/layout_rules.rst) |
 
 The main job runs every bench at the typical corner and prints each bench's
@@ -147,7 +148,10 @@ OPEN verdict, whose failures all stand in signoff/pending:
 
     sh scripts/setup.sh && make test
 
-CI (.ci/run) runs the second command. `make layout` alone draws the blocks
+CI (.ci/run) runs the second command. The model bench (benches/model.tcl)
+fits the Verilog-A model to block runs at each corner, runs it beside the
+regulator on transistors and prints their PSRR at 100 kHz and the model's
+phase margin (doc/model.rst). `make layout` alone draws the blocks
 into build/gds/, and `make pictures` renders them for doc/. Two longer runs
 are made by hand and stay outside CI: `make crossings` repeats every row at
 six corners beyond the locked three, and `make mismatch` runs each bench
@@ -158,10 +162,11 @@ with 30 mismatch samples at its worst load and corner (doc/mismatch.rst).
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block, and the divider's generator |
-| benches/ | one ngspice deck per bench, and the trim bench's Tcl command |
+| benches/ | one ngspice deck per bench, and the Tcl commands of the trim and model benches |
+| model/ | the Verilog-A model of the regulator |
 | layout/ | one Magic Tcl script per drawn block, whose GDS goes to build/gds/, and shared procedures in layout/lib/ |
 | signoff/ | the locked corners and rows, the configurations and the pending list |
 | crossings/ | the configuration of the crossing runs |
 | scripts/ | set-up, test runner, trim procedure, EXTBlock step, layout picture, own layout rule script |
 | tests/ | own tests, their inputs in tests/cases/, planted faults in tests/faults/, known misses in tests/misses |
-| doc/ | design review, design failures, layout and own layout rule script |
+| doc/ | design review, design failures, layout, own layout rule script and the model |
