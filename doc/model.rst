@@ -207,7 +207,9 @@ transistors. The same runs dropped the margin at 10 mA to 25.4 degrees,
 therefore caught by the model's own margin row and not by model_psrr, and
 the test that removing Cgd moves PSRR by more than 2 dB is a listed miss.
 
-The circuit fault cc_area_slip doubles the drawn Cc. The fitted model at
-ff_hot with Cc doubled read 20.59 dB at 100 kHz, and the model's own row on
-PSRR at 100 kHz (at least 20 dB at every corner) catches it where the
-margin is thinnest.
+The circuit fault gate_wire_slip types the pass gate's estimated wire load
+as 5 pF instead of 0.5 pF. ``signoff sim signoff/cahoot_rail.toml model`` on
+a copy with the patch applied gave the model's PSRR at 100 kHz as 12.69 dB
+at ss_cold, 14.53 dB at tt and 15.93 dB at ff_hot, within 0.07 dB of the
+transistors, so the model's own row (at least 20 dB) catches it at every
+corner.
