@@ -22,7 +22,9 @@ RLOAD VOUT 0 {1.2/max(iload, 1.2e-9)}
 CLOAD VOUT 0 {cload}
 
 .options method=gear
-.tran 5n {ramp + 90u}
+* The step bounds ngspice's largest time step too. 20 ns gave the same
+* highest output within 0.1 mV as 5 ns.
+.tran 20n {ramp + 90u}
 
 .control
 save v(VIN) v(VOUT)

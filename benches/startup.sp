@@ -39,7 +39,9 @@ RLOAD VOUT 0 {1.2/max(iload, 1.2e-9)}
 CLOAD VOUT 0 {cload}
 
 .options method=gear
-.tran 5n {bias_start + ramp + 50u}
+* The step bounds ngspice's largest time step too. 20 ns gave the same peak
+* and release within 0.2 mV as 5 ns, in under half the time.
+.tran 20n {bias_start + ramp + 50u}
 
 .control
 save v(VIN) v(VOUT) v(xdut.hold)

@@ -100,7 +100,7 @@ def loadstep(build, doc):
         folder = run_folder(build, "loadstep", f"tt_cload_{cload}_curves_1.0")
         time, volts, _, amperes = columns(os.path.join(folder, "curve_loadstep.txt"), 4)
         microseconds = [t * 1e6 for t in time]
-        vout.plot(microseconds, volts, label=f"{cload}F")
+        vout.plot(microseconds, volts, label=f"{cload[:-1]} pF")
         if cload == "200p":
             load.plot(microseconds, [a * 1e3 for a in amperes], color="black")
     vout.set_ylabel("VOUT (V)")
@@ -126,6 +126,7 @@ def startup(build, doc):
     axes.set_xlabel("Time (us)")
     axes.set_ylabel("Voltage (V)")
     axes.set_title("Start-up from a 10 us VIN ramp, tt, 200 pF")
+    axes.set_xlim(0, 30)
     axes.grid(True, linewidth=0.3)
     axes.legend()
     save(figure, doc, "curve_startup.png")
