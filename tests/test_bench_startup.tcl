@@ -23,9 +23,9 @@ proc run_startup {overrides {conditions {}} {circuit {}}} {
     benchrun::case startup $::base $overrides $conditions $circuit
 }
 
-# The bench takes the last sample outside the band, up to one 5 ns step early
+# The bench takes the last sample outside the band, up to one 20 ns step early
 proc check_settle {figures expected} {
-    check::near [benchrun::figure $figures settle_us] [expr {$expected - 0.003}] 0.005
+    check::near [benchrun::figure $figures settle_us] [expr {$expected - 0.010}] 0.011
 }
 
 # ---------------------------------------------------------------------------
