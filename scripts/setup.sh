@@ -4,7 +4,7 @@
 # ---------------------------------------------------------------------------
 set -eu
 
-# ngspice, signoff, Magic, KLayout's Python module and the IHP kit come with
+# ngspice, OpenVAF, signoff, Magic, KLayout's Python module and the IHP kit come with
 # the machine; these come from Debian
 packages="make tcl patch"
 
@@ -22,7 +22,7 @@ if [ -n "$missing" ]; then
     DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $missing
 fi
 
-for tool in make tclsh patch ngspice signoff magic; do
+for tool in make tclsh patch ngspice openvaf signoff magic; do
     command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 
