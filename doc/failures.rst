@@ -664,3 +664,27 @@ drain driven, which holds no gm, and gave 0.41 pF to 0.46 pF at tt and
 0.43 pF to 0.46 pF at ff_hot. The model's PSRR error at tt moved from
 0.36 dB to 0.35 dB.
 
+
+33 Model transient stopped in its first steps
+=============================================
+
+The long load-step deck of the model (``make longstep``, on the working
+tree that became the commit adding the long runs) stopped at 12.5 ps with
+"timestep too small" on the model's internal node
+``ndut#implicit_equation_0`` at 50 pF, with the tt parameters of the model
+bench and 20 pseudo-random steps. The same deck ran at 200 pF, and it ran
+at 50 pF with vntol raised to 1 mV or reltol to 5e-4. The model bench
+had only run the model in AC. Cgs and Cgd were written as C(bias) x
+ddt(V), and OpenVAF turns each into an implicit equation whose unknown is
+dV/dt in V/s. ngspice holds that unknown to vntol (1 uV), so at a 10 ps step
+a rounding error of 1e-17 V in the gate voltage already breaks convergence.
+Making Cgd alone constant let the deck run, which placed the fault on Cgd.
+
+Each slope now sits on a node of its own in V/us
+(V(SLOPE) = 1e-6 x dV/dt) and the capacitor current is C(bias) x V(SLOPE)
+x 1e6, which is the same equation. ``signoff sim signoff/cahoot_rail.toml
+model --corner tt,ss_cold,ff_hot -j 2`` gave the same figures as before to
+the printed digits (PSRR at 100 kHz of 23.086 dB, 21.205 dB and 24.345 dB,
+margins at 10 mA of 62.92, 78.36 and 59.92 degrees). The planted fault
+model_cgd_removed was moved to the new Cgd line and, on a copy with it
+applied, still left 25.4 degrees at tt.

@@ -8,7 +8,7 @@
 module cahoot_rail(VIN, VSS, VOUT, VREF, IBIAS, TRIM3, TRIM2, TRIM1, TRIM0);
     inout VIN, VSS, VOUT, VREF, IBIAS, TRIM3, TRIM2, TRIM1, TRIM0;
     electrical VIN, VSS, VOUT, VREF, IBIAS, TRIM3, TRIM2, TRIM1, TRIM0;
-    electrical GATE, MID, FFN, TAP, FB, SENSE;
+    electrical GATE, MID, FFN, TAP, FB, SENSE, SLOPE_GS, SLOPE_GD;
 
     // -----------------------------------------------------------------------
     // Parameters
@@ -95,11 +95,16 @@ module cahoot_rail(VIN, VSS, VOUT, VREF, IBIAS, TRIM3, TRIM2, TRIM1, TRIM0);
         i_pass     = is_pass * q * q * saturation;
 
         // Cgs and Cgd go from their weak to their strong inversion values
-        // with sigma. They are written as C(bias) * ddt(V), which is exact in
+        // with sigma. They are written as C(bias) * dV/dt, which is exact in
         // small signal but does not conserve charge in a transient.
+        // dV/dt is carried in V/us on a node of its own. Written as
+        // C(bias) * ddt(V), OpenVAF solves for dV/dt in V/s against vntol, and
+        // a transient then stops in its first steps with "timestep too small".
+        I(SLOPE_GS, VSS) <+ V(SLOPE_GS, VSS) - 1e-6 * ddt(V(VIN, GATE));
+        I(SLOPE_GD, VSS) <+ V(SLOPE_GD, VSS) - 1e-6 * ddt(V(GATE, VOUT));
         I(VIN, VOUT)  <+ i_pass;
-        I(VIN, GATE)  <+ (cgs_weak + (cgs_strong - cgs_weak) * sigma) * ddt(V(VIN, GATE));
-        I(GATE, VOUT) <+ (cgd_weak + (cgd_strong - cgd_weak) * sigma) * ddt(V(GATE, VOUT));
+        I(VIN, GATE)  <+ (cgs_weak + (cgs_strong - cgs_weak) * sigma) * V(SLOPE_GS, VSS) * 1e6;
+        I(GATE, VOUT) <+ (cgd_weak + (cgd_strong - cgd_weak) * sigma) * V(SLOPE_GD, VSS) * 1e6;
         I(VOUT, VIN)  <+ cdb_pass * ddt(V(VOUT, VIN));
         I(GATE, VSS)  <+ c_wire * ddt(V(GATE, VSS));
 
