@@ -668,8 +668,8 @@ drain driven, which holds no gm, and gave 0.41 pF to 0.46 pF at tt and
 33 Model transient stopped in its first steps
 =============================================
 
-The long load-step deck of the model (``make longstep``, on the working
-tree that became the commit adding the long runs) stopped at 12.5 ps with
+The long load-step deck of the model (longruns/longstep.sp, run by hand
+with the model of commit 6d636b2) stopped at 12.5 ps with
 "timestep too small" on the model's internal node
 ``ndut#implicit_equation_0`` at 50 pF, with the tt parameters of the model
 bench and 20 pseudo-random steps. The same deck ran at 200 pF, and it ran
