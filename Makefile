@@ -16,7 +16,7 @@ GDS        := $(LAYOUTS:layout/%.tcl=build/gds/%.gds)
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: build layout pictures sim test crossings mismatch curves clean
+.PHONY: build layout pictures sim test crossings mismatch curves longstep ripple modeltime clean
 .DELETE_ON_ERROR:
 
 # ---------------------------------------------------------------------------
@@ -144,6 +144,23 @@ curves: build $(PLOT_PYTHON)
 	signoff sim $(CONFIG) trim --corner tt -j $(JOBS) > build/curves.trim.log 2>&1 \
 	    || echo "   a row missed or a run failed, see build/curves.trim.log"
 	$(PLOT_PYTHON) scripts/plot_curves.py build/signoff doc
+
+# ---------------------------------------------------------------------------
+# Long runs on the model
+# ---------------------------------------------------------------------------
+
+# By hand and outside CI, at tt. Each takes the model's parameters from the
+# model bench's run folder and runs that bench first when none is there.
+# Results go to build/longruns/.
+longstep: build
+	tclsh longruns/longstep.tcl
+
+ripple: build $(PLOT_PYTHON)
+	tclsh longruns/ripple.tcl
+	$(PLOT_PYTHON) longruns/plot_ripple.py build/longruns/ripple doc/model_ripple.png
+
+modeltime: build
+	tclsh longruns/modeltime.tcl
 
 clean:
 	rm -rf build spec
