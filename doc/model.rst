@@ -184,9 +184,12 @@ corners.
 4 Limits
 ========
 
-Cgs, Cgd and the amplifier's capacitances are written as C(bias) x ddt(V).
+Cgs, Cgd and the amplifier's capacitances are written as C(bias) x dV/dt.
 They are exact in small signal but do not conserve charge, so a transient
 that swings VSG far from one operating point moves charge slightly wrong.
+The slopes of Cgs and Cgd are carried on internal nodes in V/us, because
+OpenVAF's own form of C(bias) x ddt(V) stopped transients (cahoot-rail:
+failures, section 33).
 The model has no start-up hold, so GATE is not held at VIN while VIN rises,
 and the slew drive keeps the design values of its windows and currents at
 every corner. The trim code scales the code 0000 tap, which ignores the small
@@ -213,3 +216,222 @@ a copy with the patch applied gave the model's PSRR at 100 kHz as 12.69 dB
 at ss_cold, 14.53 dB at tt and 15.93 dB at ff_hot, within 0.07 dB of the
 transistors, so the model's own row (at least 20 dB) catches it at every
 corner.
+
+6 Long runs
+===========
+
+Three make targets run the model at tt beyond what CI runs. They are made by
+hand, write into build/longruns/, and take the model's parameters from the
+run folder of ``signoff sim signoff/cahoot_rail.toml model --corner tt``,
+which they run first when it is missing. Each model deck uses the model
+bench's sources (VREF through 20 kOhm, IBIAS with 10 MOhm, TRIM at 0000),
+and each transient uses gear integration with reltol of 1e-4. The figures
+below were made on commit 56940b0, with the model bench run afresh by
+``make longstep`` and the loadstep bench by ``make modeltime``.
+
+6.1 Load-step sequence
+----------------------
+
+``make longstep`` draws 1001 load levels log-uniformly between 0.1 mA and
+10 mA with a fixed seed (12345) in longruns/loadpwl.tcl, so every decade of
+load is stepped about equally often. The load holds each level for 10 us and
+moves to the next over a 1 us edge, after 20 us at the first level, which
+makes 1000 steps in 11.02 ms. The sequence runs at 200 pF and at 50 pF with
+a 10 ns maximum step. A rising load gives an undershoot (VOUT at the edge's
+start less the lowest VOUT before the next edge), a falling load gives a
+release peak (the highest VOUT before the next edge), and both give a
+settling time, timed from the edge's start to the last sample more than
+12 mV from VOUT just before the next edge. The percentile is the
+nearest-rank value.
+
+The distributions are given in the following table. No step exceeded
+300 mV of undershoot, 1.32 V or 5 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 12 12 12 12 20
+
+   * - Figure
+     - Steps
+     - Min
+     - Median
+     - 99th percentile
+     - Max
+     - Worst step
+   * - undershoot, 200 pF (mV)
+     - 515
+     - 0.1
+     - 22.8
+     - 85.0
+     - 97.4
+     - 220 (0.13 to 8.69 mA)
+   * - release peak, 200 pF (V)
+     - 485
+     - 1.1981
+     - 1.2172
+     - 1.2238
+     - 1.2245
+     - 311 (9.63 to 0.12 mA)
+   * - settling, 200 pF (us)
+     - 1000
+     - 0
+     - 1.081
+     - 1.348
+     - 1.364
+     - 220
+   * - undershoot, 50 pF (mV)
+     - 515
+     - 0.1
+     - 23.0
+     - 85.6
+     - 102.2
+     - 220
+   * - release peak, 50 pF (V)
+     - 485
+     - 1.1981
+     - 1.2172
+     - 1.2240
+     - 1.2247
+     - 311
+   * - settling, 50 pF (us)
+     - 1000
+     - 0
+     - 1.092
+     - 1.346
+     - 1.362
+     - 175 (0.17 to 9.69 mA)
+
+Each capacitance took 11.3 s (200 pF) and 12.6 s (50 pF) of ngspice on one
+thread, and the whole target 63 s with the model bench. Section 6.3 shows
+that the model reads undershoot and release peak low, so these
+distributions are optimistic.
+
+6.2 Supply ripple
+-----------------
+
+``make ripple`` runs three copies of the model at 0 mA, 1 mA and 10 mA, each
+with 200 pF, from one VIN at 1.80 V. The AC run gives PSRR from 1 kHz to
+10 MHz, and a transient with a 10 mV sine on VIN at 10 kHz, 100 kHz and
+1 MHz gives the ripple at the fundamental over four whole periods after at
+least 20 us of settling. The AC PSRR is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14
+
+   * - Load
+     - 1 kHz (dB)
+     - 10 kHz (dB)
+     - 100 kHz (dB)
+     - 1 MHz (dB)
+     - 10 MHz (dB)
+   * - 0 mA
+     - 59.80
+     - 40.96
+     - 20.98
+     - 8.09
+     - 32.48
+   * - 1 mA
+     - 61.89
+     - 41.94
+     - 22.18
+     - 8.67
+     - 6.64
+   * - 10 mA
+     - 60.54
+     - 42.81
+     - 23.09
+     - 9.78
+     - -4.81
+
+The sine runs agree with AC to 0.06 dB, as the following table shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Load
+     - 10 kHz, sine / AC (dB)
+     - 100 kHz, sine / AC (dB)
+     - 1 MHz, sine / AC (dB)
+   * - 0 mA
+     - 40.96 / 40.96
+     - 20.98 / 20.98
+     - 8.15 / 8.09
+   * - 1 mA
+     - 41.93 / 41.94
+     - 22.18 / 22.18
+     - 8.72 / 8.67
+   * - 10 mA
+     - 42.81 / 42.81
+     - 23.08 / 23.09
+     - 9.83 / 9.78
+
+A square ripple of 50 mV peak-to-peak about 1.80 V, at 100 kHz with 10 ns
+edges and 10 mA, gave 65.2 mV peak-to-peak on VOUT at 50 pF and 50.2 mV at
+200 pF. Most of it is ringing in the first 0.2 us after each VIN edge, at
+frequencies where the PSRR above is near or below 0 dB. The settled output
+moved by 0.030 mV between the two VIN levels. The plot ``doc/model_ripple.png`` is drawn from the same run by
+longruns/plot_ripple.py (``make ripple`` with PLOT_PYTHON set to a Python
+that has matplotlib).
+
+.. image:: model_ripple.png
+
+6.3 Model against transistors
+-----------------------------
+
+``make modeltime`` runs the specified load step (0.1 mA to 10 mA and back,
+1 us edges, tt, 200 pF) three times on the transistors and three times on
+the model. The transistor deck is the run folder of ``signoff sim
+signoff/cahoot_rail.toml loadstep --corner tt --at cload=200p --samples 0``
+with its own start-up file, and the model deck longruns/loadstep_model.sp
+has the same sources, load and measurements. The transistor deck also holds
+the bench's side copy of ldo_bias and ldo_ea, which the model deck lacks.
+The results are given in the following table, with the median wall time on
+one thread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Transistors
+     - Model
+     - Model less transistors
+   * - undershoot (mV)
+     - 185.23
+     - 120.35
+     - -64.88
+   * - release peak (V)
+     - 1.2829
+     - 1.2248
+     - -0.0581
+   * - settling after the rising edge (us)
+     - 1.495
+     - 1.374
+     - -0.121
+   * - settling after the falling edge (us)
+     - 1.558
+     - 1.076
+     - -0.482
+   * - wall time for 60 us (s)
+     - 34.72
+     - 0.084
+     - ratio 413
+
+The model ran 11.02 ms of steps in 11.3 s, so the same sequence on
+transistors would take about 1.8 h for each capacitance, scaled by simulated
+time from the 60 us run.
+
+The model's undershoot is 0.65 of the transistors' on this step and its
+overshoot above the final level is 28 mV against 82 mV, so the long-run
+undershoot and release peaks in section 6.1 are low by a similar measure.
+The cause lies in the slew drive, whose windows and currents keep their
+design values (section 4). In single runs of the same model deck by hand,
+with one card line added each, i_slew set to the 9.06 uA that the loadstep
+bench prints as its GATE pull-down gave 122.0 mV, i_pull_down of 0 gave
+196.4 mV, and i_pull_up of 0 gave a release peak of 1.3888 V. The model's
+slew drive therefore acts sooner or harder than the drawn ldo_slew in both
+directions. Fitting its windows and currents from a block run of ldo_slew
+was not done, and until it is, the model's large-signal figures bound the
+transistors' from below. Settling is read 0.1 us to 0.5 us short.

@@ -152,10 +152,14 @@ CI (.ci/run) runs the second command. The model bench (benches/model.tcl)
 fits the Verilog-A model to block runs at each corner, runs it beside the
 regulator on transistors and prints their PSRR at 100 kHz and the model's
 phase margin (doc/model.rst). `make layout` alone draws the blocks
-into build/gds/, and `make pictures` renders them for doc/. Two longer runs
+into build/gds/, and `make pictures` renders them for doc/. Longer runs
 are made by hand and stay outside CI: `make crossings` repeats every row at
 six corners beyond the locked three, and `make mismatch` runs each bench
 with 30 mismatch samples at its worst load and corner (doc/mismatch.rst).
+On the model at tt, `make longstep` runs 1000 pseudo-random load steps,
+`make ripple` gives PSRR against frequency with sine and square ripple on
+VIN, and `make modeltime` times the specified load step on the model
+against the transistors (doc/model.rst, section 6).
 
 ## 4 Layout of the repository
 
@@ -166,6 +170,7 @@ with 30 mismatch samples at its worst load and corner (doc/mismatch.rst).
 | model/ | the Verilog-A model of the regulator |
 | layout/ | one Magic Tcl script per drawn block, whose GDS goes to build/gds/, and shared procedures in layout/lib/ |
 | signoff/ | the locked corners and rows, the configurations and the pending list |
+| longruns/ | decks and scripts of the long runs on the model, and their step and ripple measurements |
 | crossings/ | the configuration of the crossing runs |
 | scripts/ | set-up, test runner, trim procedure, EXTBlock step, layout picture, own layout rule script |
 | tests/ | own tests, their inputs in tests/cases/, planted faults in tests/faults/, known misses in tests/misses |
