@@ -19,6 +19,19 @@ namespace eval ::modelbench {
     # a two-point fit whose abscissas lie closer than this is undecided
     variable spread      0.05
 
+    # slew drive runs: FB - VREF at the ends of the DC sweep, in its
+    # proportional range, and the knee of the smooth window (design value)
+    variable drive_end   0.36
+    variable drive_step  0.02
+    variable drive_probe 0.04
+    variable window_soft 1e-3
+
+    # amplifier slew runs: input overdrive, and GATE swept over this span
+    # next to each rail in 10 mV steps
+    variable overdrive   0.3
+    variable swing_span  0.5
+    variable swing_steps 50
+
     variable boltzmann   1.380649e-23
     variable charge      1.602176634e-19
 }
@@ -427,6 +440,125 @@ proc ::modelbench::held {scalars levels} {
 }
 
 # ---------------------------------------------------------------------------
+# Slew decks, the slew drive and the amplifier in large signal
+# ---------------------------------------------------------------------------
+
+# Sources and bias shared by the slew drive's and the amplifier's decks
+proc ::modelbench::slew_sources {title header netlist} {
+    return [string map [list @TITLE@ $title @HEADER@ $header @NETLIST@ $netlist] {model bench, @TITLE@
+.include "@HEADER@"
+.include "@NETLIST@"
+
+* ---- sources and bias -------------------------------------------------------
+VIN         VIN         0           DC {vdd}
+VREF0       VREF0       0           0.4
+RREF        VREF0       VREF        20k
+IBIAS       VIN         IBIAS       2u
+RBIAS       VIN         IBIAS       10Meg
+XBIAS VIN 0 IBIAS VREF VBP VBN VCN VCP HOLD ldo_bias
+}]
+}
+
+# The slew drive at the GATE levels of both loads, with FB swept about VREF
+# through the mux's 3 kOhm
+proc ::modelbench::drive_deck {header netlist levels} {
+    variable drive_end
+    variable drive_step
+    variable drive_probe
+    dict with levels {}
+    set text [slew_sources "slew drive in large signal" $header $netlist]
+    append text [string map [list @ZGATE@ $zero_gate @FGATE@ $full_gate] {
+* ---- slew drive at both GATE levels -----------------------------------------
+VOFF        OFFSET      0           DC 0 AC 1
+EFB         FB0         VREF        OFFSET 0 1
+RFB         FB0         FB          3k
+VGZ         GZ          0           DC @ZGATE@
+VGF         GF          0           DC @FGATE@
+XSLEWZ VIN 0 FB VREF GZ VBP VBN HOLD ldo_slew
+XSLEWF VIN 0 FB VREF GF VBP VBN HOLD ldo_slew
+}]
+    set points [expr {int(round(2 * $drive_end / $drive_step))}]
+    set probe  [expr {int(round(($drive_end - $drive_probe) / $drive_step))}]
+    set indices [list 0 1 $probe [expr {$points / 2}] [expr {$points - $probe}] [expr {$points - 1}] $points]
+    set names {end_down near_down probe_down idle probe_up near_up end_up}
+    append text "\n.control\nset numdgt=10\n"
+    append text "dc voff -$drive_end $drive_end $drive_step\n"
+    foreach name $names index $indices {
+        foreach load {zero full} source {vgz vgf} {
+            append text "let drive_${load}_$name = i($source)\[$index\]\nprint drive_${load}_$name\n"
+        }
+        append text "let offset_$name = v(fb)\[$index\] - v(vref)\[$index\]\nprint offset_$name\n"
+    }
+
+    # small signal in the proportional range of each direction
+    foreach direction {up down} sign {{} -} {
+        append text "\nalter voff dc=$sign$drive_probe\nac dec 1 1k 10meg\n"
+        append text [phasor_lines [list \
+                ac_zero_$direction "i(vgz)/(v(fb)-v(vref))" \
+                ac_full_$direction "i(vgf)/(v(fb)-v(vref))"] \
+                [list $::modelbench::low $::modelbench::high $::modelbench::top]]
+        append text "\n"
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# One amplifier with its input overdriven up, then down: its current at both
+# loop levels of GATE, then with GATE swept next to the rail it drives to
+proc ::modelbench::swing_deck {header netlist levels vdd} {
+    variable overdrive
+    variable swing_span
+    variable swing_steps
+    dict with levels {}
+    set text [slew_sources "amplifier in large signal" $header $netlist]
+    append text [string map [list @ZGATE@ $zero_gate @OVER@ $overdrive] {
+* ---- amplifier overdriven ---------------------------------------------------
+VINP        INP         VREF        @OVER@
+VGATE       GATE        0           DC @ZGATE@
+XEA VIN 0 INP VREF GATE VBP VBN VCN VCP HOLD ldo_ea
+}]
+    set step [expr {$swing_span / $swing_steps}]
+    append text "\n.control\nset numdgt=10\n"
+    foreach direction {up down} sign {1 -1} start [list [expr {$vdd - $swing_span}] 0] {
+        append text "\nalter vinp dc=[expr {$sign * $overdrive}]\n"
+        foreach load {zero full} gate [list $zero_gate $full_gate] {
+            append text "alter vgate dc=$gate\nop\n"
+            append text "let slew_${load}_$direction = [expr {$sign > 0 ? "" : "-"}]i(vgate)\nprint slew_${load}_$direction\n"
+        }
+        append text "dc vgate $start [expr {$start + $swing_span}] $step\n"
+        for {set index 0} {$index <= $swing_steps} {incr index} {
+            append text "let swing_${direction}_$index = [expr {$sign > 0 ? "" : "-"}]i(vgate)\[$index\]\nprint swing_${direction}_$index\n"
+        }
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+proc ::modelbench::drive_names {} {
+    set names {}
+    foreach name {end_down near_down probe_down idle probe_up near_up end_up} {
+        lappend names drive_zero_$name drive_full_$name offset_$name
+    }
+    return $names
+}
+
+proc ::modelbench::swing_names {} {
+    variable swing_steps
+    set names {}
+    foreach load {zero full} {
+        lappend names slew_${load}_up slew_${load}_down
+    }
+    for {set index 0} {$index <= $swing_steps} {incr index} {
+        lappend names swing_up_$index swing_down_$index
+    }
+    return $names
+}
+
+proc ::modelbench::slew_phasors {} {
+    return {ac_zero_up ac_full_up ac_zero_down ac_full_down}
+}
+
+# ---------------------------------------------------------------------------
 # Small-signal values of each block
 # ---------------------------------------------------------------------------
 
@@ -748,6 +880,202 @@ proc ::modelbench::fit {blocks levels vdd temp} {
 }
 
 # ---------------------------------------------------------------------------
+# Fit of the slew drive and the amplifier's slew
+# ---------------------------------------------------------------------------
+
+proc ::modelbench::complex_divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set magnitude [expr {$br * $br + $bi * $bi}]
+    if {!($magnitude > 0)} {
+        error "modelbench: cannot divide by a zero phasor"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $magnitude}] [expr {($ai * $br - $ar * $bi) / $magnitude}]]
+}
+
+# Frequency of one pole from the magnitude of a response relative to its
+# low-frequency value
+proc ::modelbench::magnitude_pole {ratio frequency} {
+    if {!($ratio > 0 && $ratio < 0.999)} {
+        error "modelbench: a response of [format %.4g $ratio] of its low-frequency value at $frequency Hz leaves the pole undecided"
+    }
+    return [expr {$frequency / sqrt(1.0 / ($ratio * $ratio) - 1)}]
+}
+
+# One direction of the drive at one GATE level: the saturated current at the
+# end of the sweep, and the slope and current in the proportional range,
+# fitted to i = i_max tanh(g (x - window) / i_max). Currents are signed as
+# the direction pushes, offsets as the direction senses.
+proc ::modelbench::fit_direction {name end near probe offset slope} {
+    foreach value [list $end $near $probe $offset $slope] {
+        number $value
+    }
+    if {!($end > 0)} {
+        error "modelbench: the $name gives [format %.4g $end] A at the end of the sweep, so it does not act"
+    }
+    if {abs($end - $near) > 0.05 * $end} {
+        error "modelbench: the $name is not saturated at the end of the sweep ([format %.4g $near] A then [format %.4g $end] A)"
+    }
+    set share [expr {$probe / $end}]
+    if {!($share > 0.02 && $share < 0.9)} {
+        error "modelbench: the $name gives [format %.3g $share] of its saturated current at [format %.4g $offset] V, outside its proportional range"
+    }
+    if {!($slope > 0)} {
+        error "modelbench: the $name's transconductance of $slope S is not positive"
+    }
+    set gain [expr {$slope / (1 - $share * $share)}]
+    set excess [expr {$end / $gain * 0.5 * log((1 + $share) / (1 - $share))}]
+    set window [expr {$offset - $excess}]
+    if {!($window > 0)} {
+        error "modelbench: the $name's window edge at [format %.4g $window] V leaves it on at rest"
+    }
+    return [dict create current $end gain $gain window $window]
+}
+
+# Lag-lead filter and output pole of the pull-up from its response at two
+# frequencies, each relative to the low-frequency value. The filter is
+# solved exactly at the middle frequency, and the output pole from the
+# magnitude at the top one, where the filter has settled at its share.
+proc ::modelbench::fit_filter {middle top f_middle f_top} {
+    set inverse 0.0
+    for {set step 0} {$step < 100} {incr step} {
+        lassign $middle re im
+        set u [expr {$re - $im * $f_middle * $inverse}]
+        set v [expr {$im + $re * $f_middle * $inverse}]
+        if {!($v < 0 && $u < 1)} {
+            error "modelbench: the pull-up's response [format %.4g $re]+j[format %.4g $im] at $f_middle Hz shows no lag"
+        }
+        set x_pole [expr {($u - 1) / $v}]
+        set x_zero [expr {$v + $u * $x_pole}]
+        if {!($x_zero > 0 && $x_zero < $x_pole)} {
+            error "modelbench: the pull-up's response at $f_middle Hz fits no lag-lead filter"
+        }
+        set pole [expr {$f_middle / $x_pole}]
+        set zero [expr {$f_middle / $x_zero}]
+        set filter [expr {sqrt((1 + ($f_top / $zero) ** 2) / (1 + ($f_top / $pole) ** 2))}]
+        set output [magnitude_pole [expr {hypot([lindex $top 0], [lindex $top 1]) / $filter}] $f_top]
+        set next [expr {1.0 / $output}]
+        if {abs($next - $inverse) <= 1e-9 * $next} {
+            break
+        }
+        set inverse $next
+    }
+    if {$step == 100} {
+        error "modelbench: the pull-up's filter fit does not settle"
+    }
+    return [dict create f_filter $pole filter_share [expr {$x_zero / $x_pole}] f_pull_up $output]
+}
+
+# GATE where the overdriven amplifier's current falls to half of its value
+# at the inner end of a sweep. Points run from the inner end to the rail.
+proc ::modelbench::half_point {gates currents} {
+    set reference [number [lindex $currents 0]]
+    if {!($reference > 0)} {
+        error "modelbench: the amplifier gives [format %.4g $reference] A away from the rail, so it does not slew"
+    }
+    set half [expr {0.5 * $reference}]
+    for {set index 1} {$index < [llength $currents]} {incr index} {
+        set current [number [lindex $currents $index]]
+        if {$current < $half} {
+            set previous [lindex $currents [expr {$index - 1}]]
+            set low  [lindex $gates [expr {$index - 1}]]
+            set high [lindex $gates $index]
+            return [expr {$low + ($high - $low) * ($previous - $half) / ($previous - $current)}]
+        }
+    }
+    error "modelbench: the amplifier's current never falls to half next to the rail"
+}
+
+proc ::modelbench::mean {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + [number $value]}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+# Slew parameters from the slew deck's readings, each averaged over the two
+# GATE levels
+proc ::modelbench::fit_slew {values phasors} {
+    variable frequencies
+    variable low
+    variable high
+    variable top
+    variable window_soft
+    variable swing_span
+    variable swing_steps
+    set fits {}
+    foreach load {zero full} {
+        foreach direction {up down} sign {1 -1} {
+            set drive {}
+            foreach point {end near probe} {
+                dict set drive $point [expr {$sign * [dict get $values drive_${load}_${point}_$direction]}]
+            }
+            set idle [dict get $values drive_${load}_idle]
+            if {abs($idle) > 0.05 * [dict get $drive probe]} {
+                error "modelbench: the slew drive gives [format %.4g $idle] A at rest at the $load-load GATE level"
+            }
+            set name [expr {$direction eq "up" ? "pull-up" : "pull-down"}]
+            set response [dict get $phasors ac_${load}_$direction]
+            set fit [fit_direction $name [dict get $drive end] [dict get $drive near] [dict get $drive probe] \
+                    [expr {$sign * [dict get $values offset_probe_$direction]}] [lindex $response 0 0]]
+            set base [lindex $response 0]
+            if {$direction eq "up"} {
+                set fit [dict merge $fit [fit_filter [complex_divide [lindex $response 1] $base] \
+                        [complex_divide [lindex $response 2] $base] \
+                        [lindex $frequencies $high] [lindex $frequencies $top]]]
+            } else {
+                lassign [complex_divide [lindex $response 2] $base] re im
+                dict set fit f_pull_down [magnitude_pole [expr {hypot($re, $im)}] [lindex $frequencies $top]]
+            }
+            dict for {key value} $fit {
+                dict lappend fits $direction $key $value
+            }
+        }
+    }
+    set parameters [dict create window_soft $window_soft]
+    foreach direction {up down} {
+        set found {}
+        foreach {key value} [dict get $fits $direction] {
+            dict lappend found $key $value
+        }
+        dict set parameters i_pull_$direction [mean [dict get $found current]]
+        dict set parameters g_pull_$direction [mean [dict get $found gain]]
+        dict set parameters window_$direction [mean [dict get $found window]]
+        dict set parameters f_pull_$direction [mean [dict get $found f_pull_$direction]]
+        if {$direction eq "up"} {
+            dict set parameters f_filter [mean [dict get $found f_filter]]
+            dict set parameters filter_share [mean [dict get $found filter_share]]
+        }
+    }
+
+    # amplifier slew and swing
+    set slews {}
+    foreach load {zero full} {
+        foreach direction {up down} {
+            set value [dict get $values slew_${load}_$direction]
+            if {!($value > 0)} {
+                error "modelbench: the overdriven amplifier gives [format %.4g $value] A $direction at the $load-load GATE level"
+            }
+            lappend slews $value
+        }
+    }
+    dict set parameters i_slew [mean $slews]
+    set step [expr {$swing_span / $swing_steps}]
+    set gates {}
+    set ups {}
+    set downs {}
+    for {set index 0} {$index <= $swing_steps} {incr index} {
+        lappend gates [expr {$step * $index}]
+        lappend ups [dict get $values swing_up_$index]
+        lappend downs [dict get $values swing_down_[expr {$swing_steps - $index}]]
+    }
+    dict set parameters head_up [expr {$swing_span - [half_point $gates $ups]}]
+    dict set parameters head_down [half_point [lreverse $gates] $downs]
+    return $parameters
+}
+
+# ---------------------------------------------------------------------------
 # Model deck
 # ---------------------------------------------------------------------------
 
@@ -888,6 +1216,17 @@ proc ::modelbench::run {} {
     held $scalars $levels
     set blocks [measure $scalars $phasors]
     set parameters [fit $blocks $levels $vdd $temp]
+
+    # slew drive and amplifier in large signal
+    set deck [file join $folder drive.sp]
+    write $deck [drive_deck $header $netlist $levels]
+    set text [simulate $deck]
+    set values [readings $text [drive_names]]
+    set drive [phasors [readings $text [phasor_names [slew_phasors] $indices]] [slew_phasors] $indices]
+    set deck [file join $folder swing.sp]
+    write $deck [swing_deck $header $netlist $levels $vdd]
+    set values [dict merge $values [readings [simulate $deck] [swing_names]]]
+    set parameters [dict merge $parameters [fit_slew $values $drive]]
 
     # model
     set deck [file join $folder model.sp]

@@ -9,6 +9,7 @@ module cahoot_rail(VIN, VSS, VOUT, VREF, IBIAS, TRIM3, TRIM2, TRIM1, TRIM0);
     inout VIN, VSS, VOUT, VREF, IBIAS, TRIM3, TRIM2, TRIM1, TRIM0;
     electrical VIN, VSS, VOUT, VREF, IBIAS, TRIM3, TRIM2, TRIM1, TRIM0;
     electrical GATE, MID, FFN, TAP, FB, SENSE, SLOPE_GS, SLOPE_GD;
+    electrical LAG, PULL_UP, PULL_DOWN;
 
     // -----------------------------------------------------------------------
     // Parameters
@@ -27,18 +28,26 @@ module cahoot_rail(VIN, VSS, VOUT, VREF, IBIAS, TRIM3, TRIM2, TRIM1, TRIM0);
     parameter real c_in          = 0.5e-12  from [0:inf);
     parameter real i_boost       = 2e-3     from (0:inf);
 
-    // output swing and slew, design values
+    // output swing and slew
     parameter real i_slew        = 12.5e-6  from (0:inf);
     parameter real head_up       = 0.20     from [0:inf);
     parameter real head_down     = 0.35     from [0:inf);
     parameter real head_soft     = 0.02     from (0:inf);
 
-    // slew drive outside its window, design values
+    // slew drive, proportional beyond its window
     parameter real i_pull_up     = 30e-6    from [0:inf);
     parameter real i_pull_down   = 3e-6     from [0:inf);
+    parameter real g_pull_up     = 380e-6   from [0:inf);
+    parameter real g_pull_down   = 18e-6    from [0:inf);
     parameter real window_up     = 10e-3    from (0:inf);
     parameter real window_down   = 15e-3    from (0:inf);
-    parameter real window_soft   = 2e-3     from (0:inf);
+    parameter real window_soft   = 1e-3     from (0:inf);
+    parameter real f_pull_up     = 10e6     from (0:inf);
+    parameter real f_pull_down   = 10e6     from (0:inf);
+
+    // lag-lead filter on the pull-up sense
+    parameter real f_filter      = 530e3    from (0:inf);
+    parameter real filter_share  = 0.333    from (0:1];
 
     // pass device
     parameter real is_pass       = 1e-3     from (0:inf);
@@ -79,7 +88,7 @@ module cahoot_rail(VIN, VSS, VOUT, VREF, IBIAS, TRIM3, TRIM2, TRIM1, TRIM0);
 
     real ut, vsg, vsd, u, q, sigma, saturation, i_pass;
     real boost, gm, g_to_vin, g_to_vss, error, i_amp, room_up, room_down, steer;
-    real i_up, i_down, code, r_upper, r_lower;
+    real filtered, excess_up, excess_down, i_up, i_down, code, r_upper, r_lower;
 
     analog begin
         ut = $vt;
@@ -134,11 +143,29 @@ module cahoot_rail(VIN, VSS, VOUT, VREF, IBIAS, TRIM3, TRIM2, TRIM1, TRIM0);
         I(FB, VSS)   <+ c_in * ddt(V(FB, VSS));
 
         // ---- slew drive -----------------------------------------------------
-        // cut off inside its window, so small signal sees almost nothing
-        i_up   = i_pull_up * 0.5 * (1 + tanh((V(FB, VREF) - window_up) / window_soft));
-        i_down = i_pull_down * 0.5 * (1 + tanh((V(VREF, FB) - window_down) / window_soft));
-        I(VIN, GATE) <+ i_up;
-        I(GATE, VSS) <+ i_down;
+        // The pull-up senses FB through a lag-lead filter, which takes the
+        // Cff lift back out of the fast part of FB. VREF is not filtered.
+        I(LAG, VSS) <+ V(LAG, VSS) - V(FB, VSS);
+        I(LAG, VSS) <+ ddt(V(LAG, VSS)) / (2 * `M_PI * f_filter);
+        filtered = filter_share * V(FB, VSS) + (1 - filter_share) * V(LAG, VSS);
+
+        // Each direction is cut off inside its window and proportional beyond
+        // it up to its saturated current, so small signal sees almost nothing.
+        excess_up   = (filtered - V(VREF, VSS) - window_up) / window_soft;
+        excess_down = (V(VREF, FB) - window_down) / window_soft;
+        excess_up   = window_soft * (max(excess_up, 0) + ln(1 + exp(-abs(excess_up))));
+        excess_down = window_soft * (max(excess_down, 0) + ln(1 + exp(-abs(excess_down))));
+        i_up        = i_pull_up * tanh(g_pull_up * excess_up / max(i_pull_up, 1e-12));
+        i_down      = i_pull_down * tanh(g_pull_down * excess_down / max(i_pull_down, 1e-12));
+
+        // Output poles of the two current mirrors. Each current is carried in
+        // uA as a node voltage, so it converges against vntol like a voltage.
+        I(PULL_UP, VSS)   <+ V(PULL_UP, VSS) - 1e6 * i_up;
+        I(PULL_UP, VSS)   <+ ddt(V(PULL_UP, VSS)) / (2 * `M_PI * f_pull_up);
+        I(PULL_DOWN, VSS) <+ V(PULL_DOWN, VSS) - 1e6 * i_down;
+        I(PULL_DOWN, VSS) <+ ddt(V(PULL_DOWN, VSS)) / (2 * `M_PI * f_pull_down);
+        I(VIN, GATE) <+ 1e-6 * V(PULL_UP, VSS);
+        I(GATE, VSS) <+ 1e-6 * V(PULL_DOWN, VSS);
 
         // ---- Miller block ---------------------------------------------------
         I(GATE, MID) <+ V(GATE, MID) / rz;
