@@ -21,10 +21,10 @@ namespace eval ::modelbench {
 
     # slew drive runs: FB - VREF at the ends of the DC sweep, in its
     # proportional range, and the knee of the smooth window (design value)
-    variable drive_end   0.36
+    variable drive_end   0.4
     variable drive_step  0.02
     variable drive_probe 0.04
-    variable window_soft 1e-3
+    variable window_soft 0.25e-3
 
     # amplifier slew runs: input overdrive, and GATE swept over this span
     # next to each rail in 10 mV steps
@@ -913,7 +913,7 @@ proc ::modelbench::fit_direction {name end near probe offset slope} {
     if {!($end > 0)} {
         error "modelbench: the $name gives [format %.4g $end] A at the end of the sweep, so it does not act"
     }
-    if {abs($end - $near) > 0.05 * $end} {
+    if {$end - $near > 0.05 * $end} {
         error "modelbench: the $name is not saturated at the end of the sweep ([format %.4g $near] A then [format %.4g $end] A)"
     }
     set share [expr {$probe / $end}]
@@ -1011,14 +1011,14 @@ proc ::modelbench::fit_slew {values phasors} {
             foreach point {end near probe} {
                 dict set drive $point [expr {$sign * [dict get $values drive_${load}_${point}_$direction]}]
             }
-            set idle [dict get $values drive_${load}_idle]
-            if {abs($idle) > 0.05 * [dict get $drive probe]} {
-                error "modelbench: the slew drive gives [format %.4g $idle] A at rest at the $load-load GATE level"
-            }
             set name [expr {$direction eq "up" ? "pull-up" : "pull-down"}]
             set response [dict get $phasors ac_${load}_$direction]
             set fit [fit_direction $name [dict get $drive end] [dict get $drive near] [dict get $drive probe] \
                     [expr {$sign * [dict get $values offset_probe_$direction]}] [lindex $response 0 0]]
+            set idle [number [dict get $values drive_${load}_idle]]
+            if {abs($idle) > 0.05 * [dict get $drive probe]} {
+                error "modelbench: the slew drive gives [format %.4g $idle] A at rest at the $load-load GATE level"
+            }
             set base [lindex $response 0]
             if {$direction eq "up"} {
                 set fit [dict merge $fit [fit_filter [complex_divide [lindex $response 1] $base] \

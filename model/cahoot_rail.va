@@ -41,7 +41,7 @@ module cahoot_rail(VIN, VSS, VOUT, VREF, IBIAS, TRIM3, TRIM2, TRIM1, TRIM0);
     parameter real g_pull_down   = 18e-6    from [0:inf);
     parameter real window_up     = 10e-3    from (0:inf);
     parameter real window_down   = 15e-3    from (0:inf);
-    parameter real window_soft   = 1e-3     from (0:inf);
+    parameter real window_soft   = 0.25e-3  from (0:inf);
     parameter real f_pull_up     = 10e6     from (0:inf);
     parameter real f_pull_down   = 10e6     from (0:inf);
 
