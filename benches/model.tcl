@@ -460,7 +460,8 @@ XBIAS VIN 0 IBIAS VREF VBP VBN VCN VCP HOLD ldo_bias
 }
 
 # The slew drive at the GATE levels of both loads, with FB swept about VREF
-# through the mux's 3 kOhm
+# through the mux's 3 kOhm. FB is driven from the stiff side of RREF, because
+# the filter's current through RREF would move VREF with FB.
 proc ::modelbench::drive_deck {header netlist levels} {
     variable drive_end
     variable drive_step
@@ -469,8 +470,7 @@ proc ::modelbench::drive_deck {header netlist levels} {
     set text [slew_sources "slew drive in large signal" $header $netlist]
     append text [string map [list @ZGATE@ $zero_gate @FGATE@ $full_gate] {
 * ---- slew drive at both GATE levels -----------------------------------------
-VOFF        OFFSET      0           DC 0 AC 1
-EFB         FB0         VREF        OFFSET 0 1
+VOFF        FB0         VREF0       DC 0 AC 1
 RFB         FB0         FB          3k
 VGZ         GZ          0           DC @ZGATE@
 VGF         GF          0           DC @FGATE@
@@ -933,37 +933,52 @@ proc ::modelbench::fit_direction {name end near probe offset slope} {
 }
 
 # Lag-lead filter and output pole of the pull-up from its response at two
-# frequencies, each relative to the low-frequency value. The filter is
-# solved exactly at the middle frequency, and the output pole from the
-# magnitude at the top one, where the filter has settled at its share.
+# frequencies, each relative to the low-frequency value. For each output
+# pole on a log grid from the middle frequency to ten times the top one, the
+# filter is solved exactly at the middle frequency, and the pole that best
+# predicts the complex response at the top one is kept. The mirrors behind
+# the filter have more than one pole, so the fit cannot be exact there.
 proc ::modelbench::fit_filter {middle top f_middle f_top} {
-    set inverse 0.0
-    for {set step 0} {$step < 100} {incr step} {
-        lassign $middle re im
-        set u [expr {$re - $im * $f_middle * $inverse}]
-        set v [expr {$im + $re * $f_middle * $inverse}]
+    foreach value [concat $middle $top] {
+        number $value
+    }
+    lassign $top top_re top_im
+    set top_size [expr {hypot($top_re, $top_im)}]
+    if {!($top_size > 0)} {
+        error "modelbench: the pull-up has no response at $f_top Hz"
+    }
+    set best {}
+    set span [expr {log10(10 * $f_top / $f_middle)}]
+    for {set step 0} {$step <= 1000} {incr step} {
+        set output [expr {$f_middle * 10 ** ($span * $step / 1000.0)}]
+        set x [expr {$f_middle / $output}]
+        set u [expr {[lindex $middle 0] - [lindex $middle 1] * $x}]
+        set v [expr {[lindex $middle 1] + [lindex $middle 0] * $x}]
         if {!($v < 0 && $u < 1)} {
-            error "modelbench: the pull-up's response [format %.4g $re]+j[format %.4g $im] at $f_middle Hz shows no lag"
+            continue
         }
         set x_pole [expr {($u - 1) / $v}]
         set x_zero [expr {$v + $u * $x_pole}]
         if {!($x_zero > 0 && $x_zero < $x_pole)} {
-            error "modelbench: the pull-up's response at $f_middle Hz fits no lag-lead filter"
+            continue
         }
         set pole [expr {$f_middle / $x_pole}]
         set zero [expr {$f_middle / $x_zero}]
-        set filter [expr {sqrt((1 + ($f_top / $zero) ** 2) / (1 + ($f_top / $pole) ** 2))}]
-        set output [magnitude_pole [expr {hypot([lindex $top 0], [lindex $top 1]) / $filter}] $f_top]
-        set next [expr {1.0 / $output}]
-        if {abs($next - $inverse) <= 1e-9 * $next} {
-            break
+        set filter [complex_divide [list 1.0 [expr {$f_top / $zero}]] [list 1.0 [expr {$f_top / $pole}]]]
+        lassign [complex_divide $filter [list 1.0 [expr {$f_top / $output}]]] re im
+        set miss [expr {hypot($re - $top_re, $im - $top_im) / $top_size}]
+        if {$best eq "" || $miss < [lindex $best 0]} {
+            set best [list $miss $pole [expr {$x_zero / $x_pole}] $output]
         }
-        set inverse $next
     }
-    if {$step == 100} {
-        error "modelbench: the pull-up's filter fit does not settle"
+    if {$best eq ""} {
+        error "modelbench: the pull-up's response at $f_middle Hz fits no lag-lead filter, so it shows no lag"
     }
-    return [dict create f_filter $pole filter_share [expr {$x_zero / $x_pole}] f_pull_up $output]
+    lassign $best miss pole share output
+    if {$miss > 0.6} {
+        error "modelbench: the pull-up's filter misses its response at $f_top Hz by [format %.0f [expr {100 * $miss}]] %, so the fit is undecided"
+    }
+    return [dict create f_filter $pole filter_share $share f_pull_up $output miss $miss]
 }
 
 # GATE where the overdriven amplifier's current falls to half of its value
@@ -1028,7 +1043,7 @@ proc ::modelbench::fit_slew {values phasors} {
                 lassign [complex_divide [lindex $response 2] $base] re im
                 dict set fit f_pull_down [magnitude_pole [expr {hypot($re, $im)}] [lindex $frequencies $top]]
             }
-            dict for {key value} $fit {
+            dict for {key value} [dict remove $fit miss] {
                 dict lappend fits $direction $key $value
             }
         }
