@@ -688,3 +688,42 @@ the printed digits (PSRR at 100 kHz of 23.086 dB, 21.205 dB and 24.345 dB,
 margins at 10 mA of 62.92, 78.36 and 59.92 degrees). The planted fault
 model_cgd_removed was moved to the new Cgd line and, on a copy with it
 applied, still left 25.4 degrees at tt.
+
+34 Slew fit with FB driven against VREF
+=======================================
+
+The first slew drive deck of the model bench drove FB as VREF plus the swept
+offset, so the current of the pull-up's input filter flowed through the
+20 kOhm reference resistor and moved VREF with FB in the AC run. The test
+of the fit on stand-in cells with a known 530 kHz filter (test_model_slew,
+slew_decks_known) read the pole as 466 kHz. FB is now driven from the stiff
+side of the reference resistor, and the same test reads it within 3 %.
+
+35 Pull-up filter fit undecided at ff_hot
+=========================================
+
+The pull-up's filter was first solved exactly at 1 MHz and its output pole
+from the magnitude at 10 MHz, repeated until the two agreed. ``signoff sim
+signoff/cahoot_rail.toml model --corner tt,ss_cold,ff_hot -j 2`` on the
+working tree that became commit 6f1c1f6 stopped at ff_hot, where the
+magnitude at 10 MHz came out 1.07 times that of the filter alone. The
+drawn pull-up lags 113 degrees at 10 MHz, more than a filter and one pole
+can give, so magnitude and phase cannot both be met. The filter is now
+solved at 1 MHz for each output pole on a log grid, and the pole that best
+predicts the complex response at 10 MHz is kept.
+
+36 Pull-down still rising at the end of the sweep
+=================================================
+
+With FB swept to 0.36 V on either side of VREF and a 2 % limit on the
+change over the last 20 mV, the same run stopped at ff_hot, where the
+pull-down still rose from 10.80 uA to 11.04 uA. The sweep now reaches
+0.4 V, and a rise of up to 5 % is taken as saturated.
+
+37 Idle transconductance of the fitted drive at ss_cold
+=======================================================
+
+The first fitted drive kept a 1 mV knee at each window edge. At ss_cold the
+pull-up's edge was fitted at 4.5 mV, so the knee put about 4 uS from FB
+into GATE at rest, against under 1 uS in the drawn drive (the slewidle
+row). The knee is now 0.25 mV, which leaves under 0.01 uS at every corner.

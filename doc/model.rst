@@ -28,8 +28,12 @@ i_slew and to the swing that the folded cascode allows. Its output
 conductance is split into a part to VIN and a part to VSS, which carries the
 amplifier's share of the supply path. The load-tracking boost adds gm_boost,
 g_up_boost and g_down_boost in proportion to tanh(I_pass / i_boost). The slew
-drive adds i_pull_up or i_pull_down only outside its window, so small signal
-sees almost none of it. The Miller block is Rz in series with Cc from GATE to
+drive is cut off inside its window and proportional beyond it. Each direction
+gives i_max tanh(g x / i_max), where x is the error beyond the window edge,
+smoothed over window_soft, so small signal sees almost none of it. The
+pull-up senses FB through a lag-lead filter (pole f_filter, share
+filter_share above its zero), as the drawn block does, and each direction
+has one output pole. The Miller block is Rz in series with Cc from GATE to
 VOUT. The divider is a resistor of r_divider with its code 0000 tap at ratio,
 Cff across the upper leg, c_tap on the tap and r_mux to FB. The trim code
 scales the tap by 1 / (1 + trim_step x code).
@@ -69,9 +73,19 @@ measured at each corner, and the others keep the design values of the cells.
    * - i_boost
      - pass current where the boost saturates, 2 mA
      - design value
-   * - i_slew, head_up, head_down, i_pull_up, i_pull_down, windows
-     - large-signal limits of the amplifier and the slew drive
-     - design values
+   * - i_slew, head_up, head_down
+     - amplifier's slew current, and the distances from VIN and VSS where it
+       falls to half
+     - fitted, input overdriven by 0.3 V
+   * - i_pull_up, g_pull_up, window_up, i_pull_down, g_pull_down, window_down
+     - saturated current, transconductance and window edge of each direction
+     - fitted, at the GATE levels of 0 mA and 10 mA
+   * - f_filter, filter_share, f_pull_up, f_pull_down
+     - pull-up filter and the output pole of each direction
+     - fitted, at 40 mV beyond VREF
+   * - window_soft
+     - knee of the window, 0.25 mV
+     - design value
    * - rz, cc, c_miller_gate, c_miller_out
      - Miller block and its shunts to VSS
      - fitted
@@ -89,7 +103,7 @@ measured at each corner, and the others keep the design values of the cells.
 =============
 
 The model bench is a command bench of signoff/cahoot_rail.toml. At each corner
-it runs three decks in its own run folder.
+it runs five decks in its own run folder.
 
 1. The regulator on transistors at the row's load and capacitance (10 mA,
    200 pF) gives PSRR at 100 kHz, as the psrr bench measures it, and the
@@ -103,18 +117,40 @@ it runs three decks in its own run folder.
    second port, and the currents at the ports give gm, the conductances at
    1 kHz, the capacitances at 1 MHz and the amplifier's inner pole from its
    phase lag at 10 MHz.
-3. The fitted model runs in the PSRR deck and in two loop decks at 0 mA and at
+3. Two large-signal decks run with their own ldo_bias. The slew drive runs at
+   the GATE levels of both loads with FB swept from 0.4 V below to 0.4 V above
+   VREF, and with an AC run at 40 mV to each side. One ldo_ea runs with its
+   input overdriven by 0.3 V each way, at both GATE levels and with GATE swept
+   over the 0.5 V next to each rail.
+4. The fitted model runs in the PSRR deck and in two loop decks at 0 mA and at
    the row's load. The loop gain is read at the amplifier's input: with VREF
    driven, FB / VREF is T / (1 + T).
 
 The bench exits with an error when ngspice reports an error, a value is
 missing, printed twice or not a number, VOUT does not regulate, the servo
-misses the GATE level by more than 20 mV, or a fit is undecided. A fit is
+misses the GATE level by more than 20 mV, or a fit is undecided. The slew
+fit also stops when a direction pushes the wrong way or not at all, when
+its current still rises by more than 5 % over the last 20 mV of the sweep,
+when the current at 40 mV lies outside 2 % to 90 % of the saturated one, when
+the fitted window edge is not above zero, when the drive draws more than 5 %
+of that current at rest, or when the overdriven amplifier's current never
+falls to half next to a rail. A fit is
 undecided when gm/I does not fall between the two loads as an EKV device
 allows, when two points of a straight-line fit lie closer than 0.05 apart,
 when a transconductance is not positive, or when a capacitance or resistance
 comes out negative by more than a hundredth of its scale. The fitted
 parameters are kept in the run folder as parameters.txt.
+
+The slew fit works on each direction and GATE level alone and averages the
+two levels. The saturated current is the current at the end of the sweep.
+The transconductance and the window edge follow from the current and the
+AC slope at 40 mV, solved for the tanh shape. The pull-down's output pole
+comes from its magnitude at 10 MHz. For the pull-up, the filter is solved
+exactly at 1 MHz for each output pole on a log grid, and the pole that best
+predicts the complex response at 10 MHz is kept. Its mirrors have more than
+one pole, so that prediction is not exact, and a miss above 60 % stops the
+bench. FB is driven from the stiff side of the 20 kOhm reference resistor,
+because the filter's current would otherwise move VREF with FB.
 
 The bench prints the figures in the following table.
 
@@ -139,8 +175,10 @@ The bench prints the figures in the following table.
 =========
 
 The figures below come from ``signoff sim signoff/cahoot_rail.toml model
---corner CORNER -j 2`` at 10 mA and 200 pF, on the working tree that became
-the commit adding this note. Each corner took about 23 s on one thread.
+--corner tt,ss_cold,ff_hot -j 2`` at 10 mA and 200 pF, on the working tree
+that became the commit adding the slew fit to this note. The three corners
+took 45 s with two jobs, and the two large-signal decks took 0.9 s and 1.9 s
+of ngspice at tt on one thread.
 
 .. list-table::
    :header-rows: 1
@@ -155,25 +193,34 @@ the commit adding this note. Each corner took about 23 s on one thread.
      - Crossover at 10 mA, model (MHz)
    * - tt
      - 23.43
-     - 23.09
-     - 0.35
+     - 22.98
+     - 0.45
      - 47.5
-     - 62.9
-     - 8.42
+     - 63.9
+     - 8.32
    * - ss_cold
      - 21.45
-     - 21.21
-     - 0.25
-     - 50.7
-     - 78.4
-     - 7.17
+     - 21.10
+     - 0.35
+     - 50.8
+     - 79.5
+     - 7.04
    * - ff_hot
      - 24.76
-     - 24.35
-     - 0.41
-     - 46.5
-     - 59.9
-     - 8.02
+     - 24.23
+     - 0.52
+     - 47.0
+     - 60.8
+     - 7.92
+
+Before the slew fit, the same runs gave 23.09 dB, 21.21 dB and 24.35 dB
+with margins at 10 mA of 62.9, 78.4 and 59.9 degrees. The design values of
+the slew drive had a 2 mV knee at a 10 mV edge, which put about 1 uS from FB
+into GATE at rest on top of the amplifier's fitted gm, which already holds
+the drawn drive's own idle share. The model of commit 10bada8 with
+i_pull_up and i_pull_down set to 0, run by hand at tt with the parameters
+of this fit, gave 22.98 dB and 63.9 degrees, the figures of the fitted
+model, so the fitted drive adds nothing in small signal.
 
 The loop bench on transistors at tt and 200 pF (``signoff sim
 signoff/cahoot_rail.toml loop --corner tt --at iload=0,10m --at cload=200p
@@ -190,9 +237,9 @@ that swings VSG far from one operating point moves charge slightly wrong.
 The slopes of Cgs and Cgd are carried on internal nodes in V/us, because
 OpenVAF's own form of C(bias) x ddt(V) stopped transients (cahoot-rail:
 failures, section 33).
-The model has no start-up hold, so GATE is not held at VIN while VIN rises,
-and the slew drive keeps the design values of its windows and currents at
-every corner. The trim code scales the code 0000 tap, which ignores the small
+The model has no start-up hold, so GATE is not held at VIN while VIN rises.
+The slew drive has no lockout between its directions and no SIGN cut of the
+pull-up, and it fits one tanh shape and one output pole to each direction. The trim code scales the code 0000 tap, which ignores the small
 change of the Cff pair when the tap moves. The resistive part of the slew
 drive's input filter at FB is left out, because it loads FB by less than
 3 uS at 1 MHz.
@@ -226,8 +273,10 @@ run folder of ``signoff sim signoff/cahoot_rail.toml model --corner tt``,
 which they run first when it is missing. Each model deck uses the model
 bench's sources (VREF through 20 kOhm, IBIAS with 10 MOhm, TRIM at 0000),
 and each transient uses gear integration with reltol of 1e-4. The figures
-below were made on commit 56940b0, with the model bench run afresh by
-``make longstep`` and the loadstep bench by ``make modeltime``.
+below were made on the working tree that became the commit adding the slew
+fit, with the model bench run by ``signoff sim signoff/cahoot_rail.toml
+model --corner tt,ss_cold,ff_hot -j 2`` and the loadstep bench by ``make
+modeltime``.
 
 6.1 Load-step sequence
 ----------------------
@@ -261,50 +310,50 @@ The distributions are given in the following table. No step exceeded
    * - undershoot, 200 pF (mV)
      - 515
      - 0.1
-     - 22.8
-     - 85.0
-     - 97.4
+     - 25.8
+     - 127.8
+     - 140.3
      - 220 (0.13 to 8.69 mA)
    * - release peak, 200 pF (V)
      - 485
      - 1.1981
-     - 1.2172
-     - 1.2238
-     - 1.2245
+     - 1.2303
+     - 1.2757
+     - 1.2844
      - 311 (9.63 to 0.12 mA)
    * - settling, 200 pF (us)
      - 1000
      - 0
-     - 1.081
-     - 1.348
-     - 1.364
-     - 220
+     - 1.134
+     - 1.479
+     - 1.508
+     - 175 (0.17 to 9.69 mA)
    * - undershoot, 50 pF (mV)
      - 515
      - 0.1
-     - 23.0
-     - 85.6
-     - 102.2
+     - 24.7
+     - 126.4
+     - 143.6
      - 220
    * - release peak, 50 pF (V)
      - 485
      - 1.1981
-     - 1.2172
-     - 1.2240
-     - 1.2247
+     - 1.2304
+     - 1.2872
+     - 1.2991
      - 311
    * - settling, 50 pF (us)
      - 1000
      - 0
-     - 1.092
-     - 1.346
-     - 1.362
-     - 175 (0.17 to 9.69 mA)
+     - 1.151
+     - 1.480
+     - 1.514
+     - 175
 
-Each capacitance took 11.3 s (200 pF) and 12.6 s (50 pF) of ngspice on one
-thread, and the whole target 63 s with the model bench. Section 6.3 shows
-that the model reads undershoot and release peak low, so these
-distributions are optimistic.
+Each capacitance took 12.1 s (200 pF) and 10.7 s (50 pF) of ngspice on one
+thread. Section 6.3 shows that the model reads the undershoot of the
+specified step about 21 mV low and its release peak 5 mV high, so the
+undershoot distribution is still somewhat optimistic.
 
 6.2 Supply ripple
 -----------------
@@ -326,25 +375,25 @@ least 20 us of settling. The AC PSRR is given in the following table.
      - 1 MHz (dB)
      - 10 MHz (dB)
    * - 0 mA
-     - 59.80
-     - 40.96
-     - 20.98
-     - 8.09
-     - 32.48
+     - 59.73
+     - 40.88
+     - 20.90
+     - 8.14
+     - 32.51
    * - 1 mA
-     - 61.89
-     - 41.94
-     - 22.18
-     - 8.67
-     - 6.64
+     - 61.80
+     - 41.85
+     - 22.09
+     - 8.59
+     - 6.66
    * - 10 mA
-     - 60.54
-     - 42.81
-     - 23.09
-     - 9.78
-     - -4.81
+     - 60.43
+     - 42.70
+     - 22.98
+     - 9.70
+     - -4.85
 
-The sine runs agree with AC to 0.06 dB, as the following table shows.
+The sine runs agree with AC to 0.04 dB, as the following table shows.
 
 .. list-table::
    :header-rows: 1
@@ -355,25 +404,27 @@ The sine runs agree with AC to 0.06 dB, as the following table shows.
      - 100 kHz, sine / AC (dB)
      - 1 MHz, sine / AC (dB)
    * - 0 mA
-     - 40.96 / 40.96
-     - 20.98 / 20.98
-     - 8.15 / 8.09
+     - 40.88 / 40.88
+     - 20.90 / 20.90
+     - 8.18 / 8.14
    * - 1 mA
-     - 41.93 / 41.94
-     - 22.18 / 22.18
-     - 8.72 / 8.67
+     - 41.84 / 41.85
+     - 22.09 / 22.09
+     - 8.59 / 8.59
    * - 10 mA
-     - 42.81 / 42.81
-     - 23.08 / 23.09
-     - 9.83 / 9.78
+     - 42.70 / 42.70
+     - 22.98 / 22.98
+     - 9.69 / 9.70
 
 A square ripple of 50 mV peak-to-peak about 1.80 V, at 100 kHz with 10 ns
-edges and 10 mA, gave 65.2 mV peak-to-peak on VOUT at 50 pF and 50.2 mV at
-200 pF. Most of it is ringing in the first 0.2 us after each VIN edge, at
-frequencies where the PSRR above is near or below 0 dB. The settled output
-moved by 0.030 mV between the two VIN levels. The plot ``doc/model_ripple.png`` is drawn from the same run by
-longruns/plot_ripple.py (``make ripple`` with PLOT_PYTHON set to a Python
-that has matplotlib).
+edges and 10 mA, gave 128.6 mV peak-to-peak on VOUT at 50 pF and 95.7 mV at
+200 pF, against 65.2 mV and 50.2 mV with the design values of the slew
+drive (commit 56940b0). The settled output moved by 0.031 mV between the
+two VIN levels. The rise with the fitted drive was not traced further, and
+the square ripple was not compared with the transistors. The tables above
+come from ``tclsh longruns/ripple.tcl``, which ``make ripple`` runs before
+it plots. The plot ``doc/model_ripple.png`` is drawn by
+longruns/plot_ripple.py from the run of commit 56940b0 and was not redrawn.
 
 .. image:: model_ripple.png
 
@@ -400,38 +451,36 @@ one thread.
      - Model less transistors
    * - undershoot (mV)
      - 185.23
-     - 120.35
-     - -64.88
+     - 164.36
+     - -20.87
    * - release peak (V)
      - 1.2829
-     - 1.2248
-     - -0.0581
+     - 1.2878
+     - 0.0049
    * - settling after the rising edge (us)
      - 1.495
-     - 1.374
-     - -0.121
+     - 1.528
+     - 0.033
    * - settling after the falling edge (us)
      - 1.558
-     - 1.076
-     - -0.482
+     - 1.508
+     - -0.049
    * - wall time for 60 us (s)
-     - 34.72
-     - 0.084
-     - ratio 413
+     - 30.38
+     - 0.054
+     - ratio 563
 
-The model ran 11.02 ms of steps in 11.3 s, so the same sequence on
-transistors would take about 1.8 h for each capacitance, scaled by simulated
+The model ran 11.02 ms of steps in 12.1 s, so the same sequence on
+transistors would take about 1.5 h for each capacitance, scaled by simulated
 time from the 60 us run.
 
-The model's undershoot is 0.65 of the transistors' on this step and its
-overshoot above the final level is 28 mV against 82 mV, so the long-run
-undershoot and release peaks in section 6.1 are low by a similar measure.
-The cause lies in the slew drive, whose windows and currents keep their
-design values (section 4). In single runs of the same model deck by hand,
-with one card line added each, i_slew set to the 9.06 uA that the loadstep
-bench prints as its GATE pull-down gave 122.0 mV, i_pull_down of 0 gave
-196.4 mV, and i_pull_up of 0 gave a release peak of 1.3888 V. The model's
-slew drive therefore acts sooner or harder than the drawn ldo_slew in both
-directions. Fitting its windows and currents from a block run of ldo_slew
-was not done, and until it is, the model's large-signal figures bound the
-transistors' from below. Settling is read 0.1 us to 0.5 us short.
+With the fitted slew drive the model's undershoot is 0.89 of the
+transistors' (164.4 mV against 185.2 mV), its release peak is 4.9 mV high,
+and both settling times are within 0.05 us. With the design values of the
+drive (commit 56940b0) the same target gave 120.4 mV, 1.2248 V, 1.374 us
+and 1.076 us. The design values made the drive a switch that gave 30 uA
+within a few millivolts of its edge, while the drawn drive is proportional
+beyond its window (about 370 uS up and 33 uS down at tt) and its pull-up
+sees only part of the fast rise of FB. The rest of the undershoot gap is
+not traced. The model has neither the lockout between the directions nor
+the SIGN cut of the pull-up, and each direction has only one output pole.
