@@ -704,8 +704,8 @@ side of the reference resistor, and the same test reads it within 3 %.
 
 The pull-up's filter was first solved exactly at 1 MHz and its output pole
 from the magnitude at 10 MHz, repeated until the two agreed. ``signoff sim
-signoff/cahoot_rail.toml model --corner tt,ss_cold,ff_hot -j 2`` on the
-working tree that became commit 6f1c1f6 stopped at ff_hot, where the
+signoff/cahoot_rail.toml model --corner tt,ss_cold,ff_hot -j 2``, on a
+working tree between commits 14c27af and ead9f0e, stopped at ff_hot, where the
 magnitude at 10 MHz came out 1.07 times that of the filter alone. The
 drawn pull-up lags 113 degrees at 10 MHz, more than a filter and one pole
 can give, so magnitude and phase cannot both be met. The filter is now
@@ -716,14 +716,18 @@ predicts the complex response at 10 MHz is kept.
 =================================================
 
 With FB swept to 0.36 V on either side of VREF and a 2 % limit on the
-change over the last 20 mV, the same run stopped at ff_hot, where the
+change over the last 20 mV, ``signoff sim signoff/cahoot_rail.toml model
+--corner ff_hot -j 2`` on a working tree between commits 0fd2e58 and
+14c27af stopped, because the
 pull-down still rose from 10.80 uA to 11.04 uA. The sweep now reaches
 0.4 V, and a rise of up to 5 % is taken as saturated.
 
 37 Idle transconductance of the fitted drive at ss_cold
 =======================================================
 
-The first fitted drive kept a 1 mV knee at each window edge. At ss_cold the
-pull-up's edge was fitted at 4.5 mV, so the knee put about 4 uS from FB
-into GATE at rest, against under 1 uS in the drawn drive (the slewidle
-row). The knee is now 0.25 mV, which leaves under 0.01 uS at every corner.
+The first fitted drive (commit 0fd2e58) kept a 1 mV knee at each window
+edge. The model bench at ss_cold fitted the pull-up's edge at 4.5 mV, and
+the model's equation then puts about 4 uS from FB into GATE at rest,
+against under 1 uS in the drawn drive (the slewidle row). The knee is now
+0.25 mV, which by the same equation leaves under 0.01 uS at every corner
+with the fitted edges.
