@@ -731,3 +731,128 @@ the model's equation then puts about 4 uS from FB into GATE at rest,
 against under 1 uS in the drawn drive (the slewidle row). The knee is now
 0.25 mV, which by the same equation leaves under 0.01 uS at every corner
 with the fitted edges.
+
+38 Release peak under mismatch, second pass
+===========================================
+
+The starting point was the drive of section 30, with its 24 um2 pull-down
+mirrors. Its pull-up window was set by a mirror ratio of 1.1 and moved with
+n Ut. In a DC sweep of FB with ldo_bias attached (ngspice outside signoff,
+with the corner models that signoff loads), the pull-up passed 20 nA at
+FB - VREF of 7.1 mV at ss_cold, 9.5 mV at tt and 13.3 mV at ff_hot.
+``signoff sim signoff/cahoot_rail.toml loadstep --corner ff_hot --schematic``
+gave release peaks of 1.3180 V at 50 pF and 1.3098 V at 200 pF, and
+slewidle with 30 samples at tt lost its operating point in sample 22 at
+0 mA.
+
+The attempts are given in the following table. The samples are those of
+``signoff sim signoff/cahoot_rail.toml loadstep --corner tt --at
+cload=200p --samples 30 --schematic``, and the windows are those of the
+same DC sweep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 30 24
+
+   * - Change
+     - Release peak
+     - Result
+   * - 1: pull-up pair of 36 um2, equal mirrors of 72 um2, and a 60 um sink
+       on FILTERED that holds it 3 mV to 4 mV below FB through XRF1 (window
+       of 7.7 mV at ss_cold, 9.0 mV at tt and 9.8 mV at ff_hot)
+     - 1.369 V in sample 16, 11 of 30 samples above 1.32 V
+     - SIGN cut the pull-up
+   * - 2: the first with SIGN at 1.25 times half the reference side
+     - 1.3153 V in sample 6, and 1.3255 V drawn at ff_hot with 50 pF
+     - window narrower than the amplifier's offset
+   * - 3: the second with a 40 um sink (window of 11.1 mV at ss_cold,
+       12.7 mV at tt and 13.2 mV at ff_hot) and a 24 um pull-up output
+     - 1.3572 V drawn at tt with 200 pF, samples not run
+     - pull-up rang with 200 pF
+   * - 4: the window of the third with the 16 um output of the second
+     - 1.3376 V in sample 6, 2 of 30 samples above 1.32 V, and 1.3353 V
+       drawn at ff_hot with 50 pF
+     - idle rows met drawn, peak higher drawn
+
+The peaks of the first attempt fell into two groups, 1.286 V to 1.318 V and
+1.332 V to 1.369 V, and most of the second group took over 2 us to settle
+after the release, against about 1.5 us. A rerun of sample 16 with the
+inner nodes saved showed SIGN rising several times on the release ramp
+while FB stood 12 mV to 30 mV above VREF, and each rise cut the pull-up, so
+VOUT rang from 1.369 V down to 1.08 V. With SIGN at exactly half the
+reference side, its own offset and the ripple on FB decided it near target.
+At 1.25 times half it rises only when FB is a few mV below VREF, and the
+same sample peaked at 1.2954 V.
+
+The second attempt met release_peak on the schematic at every locked
+corner, and slew_idle_gm_samples on the schematic at tt and ss_cold, but
+not drawn. ``signoff sim signoff/cahoot_rail.toml slewidle --samples 30``
+on the drawn blocks gave
+42.1 uS at tt and 45.2 uS at ff_hot in sample 28 at 0 mA, where the
+amplifier's offset put FB 8.1 mV and 8.9 mV above VREF, and 1.9 uS at
+ff_hot in sample 7 (FB 6.8 mV high). The extracted netlists order their
+devices differently, so the drawn samples are other draws than those of
+the schematic, whose FB stood at most 4.9 mV high. Drawn, its release peak
+was 1.3255 V at ff_hot with 50 pF. The third attempt widened the window to
+clear the amplifier's offset and tried to win the peak back with a stronger
+pull-up. On the schematic it gave 1.3151 V at ff_hot with 50 pF and
+1.3128 V in sample 6 at tt (single runs of those decks), and a 36 um sink
+raised the first to 1.3170 V. Drawn, slewidle with 30 samples met its row
+at tt (at most 9.6e-5 uS) and at ff_hot (0.945 uS in sample 28), but the
+release peak with 200 pF rose to 1.3572 V at tt and 1.3412 V at ff_hot,
+settling 2.1 us to 2.5 us after the release as in the ringing group of the
+first attempt. The fourth returns the output to 16 um, which lowers the
+idle transconductance with the same window.
+
+The fourth attempt was drawn and run with ``signoff sim
+signoff/cahoot_rail.toml`` on its own working tree (commit 66854bd, not
+merged), and the results are given in the following table, beside the
+committed drive (sections 22 and 23).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure
+     - Fourth attempt
+     - Committed drive
+   * - release peak at tt, 50 pF and 200 pF
+     - 1.3201 V and 1.3255 V
+     - 1.3092 V, worst of both
+   * - release peak at ff_hot, 50 pF and 200 pF
+     - 1.3353 V and 1.3250 V
+     - 1.3275 V and 1.3243 V
+
+Slewidle with 30 samples at 0 mA and 10 mA on the same drawn blocks gave
+at most 6.1e-5 uS at tt and 0.509 uS at ff_hot (sample 28, FB 10.0 mV
+high), against the 1 uS of slew_idle_gm_samples.
+
+On the schematic, with ``signoff sim signoff/cahoot_rail.toml --samples 0
+--schematic``, the fourth attempt gave a phase margin of 46.86 degrees at
+ff_hot, 0 mA and 200 pF, 21.57 dB of PSRR at 100 kHz and 67.6 dB at DC at
+ss_cold, 10 mA and 200 pF, and in loadrepeat at ss_cold and 1.98 V a
+highest output of 1.3048 V, an undershoot of 164.6 mV and 0.17 mV of
+ringing. Its release peak at tt with 200 pF was 1.2926 V, and 1.3376 V in
+the worst of 30 samples. Slewidle with 30 samples at ss_cold gave at most
+2.4e-5 uS. The loop at tt was run on the second attempt only (47.86 degrees
+at 0 mA and 200 pF), since the drive is cut off at rest in both.
+
+The fourth attempt met slew_idle_gm_samples drawn, but raised the drawn
+release peak at tt and at ff_hot with 50 pF. The peak is the rail's limit
+for the logic it feeds, so the committed drive was kept and both rows of
+the trade stay open (signoff/pending). The pull-up window has to clear the
+amplifier's offset, which reached 10 mV at FB in the drawn samples, and
+each millivolt of window adds several millivolts to the release peak, so a
+window referred to VREF cannot meet both the idle rows and the release
+peak here. A window referred to the regulated level
+of FB rather than to VREF would not depend on the amplifier's offset, but
+it comes close to the rate-sensing path of case 16 of the design review
+(cahoot-rail: design review), and it was not tried.
+
+In the second attempt, slewidle with 30 samples on the schematic at
+ff_hot gave no figure in samples 10 and 18 at 10 mA, because ngspice's
+transient fallback stopped with timestep too small. In sample 10 the first
+operating point passed by source stepping and the one before the AC
+analysis failed. The same sample converged with the sink removed or with
+SIGN at exactly half, and a SIGN ratio of 1.5 converged sample 18 but not
+sample 10, so no single device was found to cause it.
