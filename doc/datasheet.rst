@@ -312,3 +312,151 @@ The runs outside CI are given in the following table.
      - the model on a long pseudo-random load-step sequence (section 10)
    * - ``make ripple``
      - the model's ripple spectra (section 10)
+
+10 Behavioural model
+====================
+
+A Verilog-A model of the regulator (model/cahoot_rail.va, compiled by
+OpenVAF) stands in for the transistors in runs too long for them. It holds
+the amplifier's gm, output conductance and capacitances with the
+load-tracking boost, the pass device's current, gm, gds, Cgs and Cgd as
+functions of load current, Cc with Rz, the divider with Cff, the slew drive
+and the supply paths. Every parameter is fitted at each corner from block
+runs of the extracted blocks by the model bench, which CI runs at the three
+corners beside the transistors. The model's description, fit and limits
+are in the behavioural model note.
+
+The model's agreement with the transistors at 10 mA and 200 pF is given in
+the following table, from @MODEL_RUN@.
+
+@MODEL_TABLE@
+
+On the specified load step at tt and 200 pF (``make modeltime``), the model
+gave 164.4 mV of undershoot, a release peak of 1.2878 V and settling of
+1.53 us and 1.51 us, against 185.2 mV, 1.2829 V, 1.50 us and 1.56 us on
+the transistors, and ran 563 times faster. Its undershoot reads about 21 mV
+low, so the long-run undershoot below is somewhat optimistic.
+
+The long runs on the model at tt are given in the following table, from
+``make longstep`` and ``make ripple`` on the working tree of the slew fit
+(behavioural model note, section 6). The load-step sequence has 1000 steps
+between load levels drawn log-uniformly from 0.1 mA to 10 mA with a fixed
+seed, with 1 us edges and 10 us dwell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (1000 steps)
+     - Median
+     - 99th percentile
+     - Max
+   * - undershoot, 200 pF
+     - 25.8 mV
+     - 127.8 mV
+     - 140.3 mV
+   * - undershoot, 50 pF
+     - 24.7 mV
+     - 126.4 mV
+     - 143.6 mV
+   * - release peak, 200 pF
+     - 1.2303 V
+     - 1.2757 V
+     - 1.2844 V
+   * - release peak, 50 pF
+     - 1.2304 V
+     - 1.2872 V
+     - 1.2991 V
+   * - settling to 12 mV, 200 pF
+     - 1.134 us
+     - 1.479 us
+     - 1.508 us
+   * - settling to 12 mV, 50 pF
+     - 1.151 us
+     - 1.480 us
+     - 1.514 us
+
+No step of the sequence exceeded 300 mV of undershoot, 1.32 V or 5 us. The
+model's release peaks stay below those of the transistors' worst corners,
+because the sequence runs at tt only and the model has no mismatch.
+
+The model's PSRR against frequency at 200 pF is given in the following
+table (``make ripple``). A square ripple of 50 mV peak-to-peak at 100 kHz
+with 10 ns edges on VIN, at 10 mA, gave 95.7 mV peak-to-peak on VOUT at
+200 pF and 128.6 mV at 50 pF, almost all of it in the first 0.2 us after
+each edge, and 0.03 mV between the settled levels. That square-ripple
+result was not compared with the transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14
+
+   * - Load
+     - 1 kHz (dB)
+     - 10 kHz (dB)
+     - 100 kHz (dB)
+     - 1 MHz (dB)
+     - 10 MHz (dB)
+   * - 0 mA
+     - 59.73
+     - 40.88
+     - 20.90
+     - 8.14
+     - 32.51
+   * - 1 mA
+     - 61.80
+     - 41.85
+     - 22.09
+     - 8.59
+     - 6.66
+   * - 10 mA
+     - 60.43
+     - 42.70
+     - 22.98
+     - 9.70
+     - -4.85
+
+11 Rows not met
+===============
+
+The rows and items below are not met, and each stands in signoff/pending
+with its best figure and the attempts recorded in the design failures
+note. They are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 36 40
+
+   * - Row or item
+     - Best figure
+     - Reason
+   * - release_peak (at most 1.32 V)
+     - @RELEASE_PEAK@
+     - The slew drive's pull-up acts only once FB passes its window, and a
+       stronger pull-up rings on the release ramp (failures, sections 23
+       and 38).
+   * - release_peak_samples (at most 1.32 V, 30 samples at tt)
+     - @RELEASE_SAMPLES@
+     - The window edge moves with the comparator's and the amplifier's
+       offsets (failures, sections 23 and 38).
+   * - slew_idle_gm_samples (at most 1 uS, 30 samples)
+     - @IDLE_SAMPLES@
+     - A window wide enough for every sample raises the release peak
+       (failures, sections 30 and 38).
+   * - operating_point
+     - every bench regulates, some runs need ngspice's transient fallback
+     - Newton loses its way in the load-tracking boost, and the fixes
+       that converged cost PSRR at the hot crossing (failures, sections 8
+       and 15).
+   * - light_load_range
+     - not built
+     - The second, lighter load range selected by pin is later work.
+
+The stretch rows are printed and gate nothing. PSRR at 100 kHz reaches
+@PSRR_STRETCH@ against the 30 dB stretch row, and the undershoot
+@UNDERSHOOT_STRETCH@ against the 150 mV stretch row.
+
+The planted fault that removes Cgd from the model is caught by the model's
+own phase margin row at 10 mA, not by model_psrr, because removing Cgd
+moves the model's PSRR at 100 kHz by only 1.6 dB to 1.8 dB (behavioural
+model note, section 5).

@@ -464,3 +464,64 @@ The cases, and what was done with each, are given in the following table.
        3 uA. Regulation below 1 uA is not claimed.
      - startup_bias_target at 1 uA and 3 uA at every corner
      - 1.001 to 1.006 at every corner, and start-up at IBIAS of 1 uA within 12.39 us.
+
+7 Cases found in the model and the second slew pass
+===================================================
+
+These cases were found while the model was built and the slew drive was
+worked a second time, by runs rather than by a reviewer. No block's role or
+port changed, so no new review of the plan was held. The cases are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 25 18 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Figure
+   * - 27
+     - A slew window referred to VREF must clear the amplifier's offset
+       (up to 10 mV at FB in the drawn samples) to stay cut off at rest,
+       and each millivolt of window adds several millivolts to the release
+       peak.
+     - medium
+     - Not mended. The committed drive keeps the lower release peak, and
+       both rows stand in signoff/pending (failures, section 38). A window
+       referred to the regulated level of FB was not tried.
+     - release_peak, release_peak_samples, slew_idle_gm_samples
+     - @CASE27@
+   * - 28
+     - The model's transient stopped in its first steps at 50 pF, because
+       OpenVAF makes each C(bias) x dV/dt a hidden unknown that ngspice
+       holds to 1 uV.
+     - medium
+     - The slopes of Cgs and Cgd sit on internal nodes in V/us (failures,
+       section 33).
+     - make longstep at 50 pF and 200 pF
+     - 1000 steps at each capacitance without a stop
+   * - 29
+     - With design values for its slew drive, the model read the specified
+       step's undershoot 65 mV low and its release peak 58 mV low, so the
+       long runs were optimistic.
+     - medium
+     - The drive's windows, slopes, saturated currents and filter, and the
+       amplifier's slew current and swing, are fitted from block runs of
+       the drawn ldo_slew and ldo_ea at each corner (failures, sections 34
+       to 37).
+     - make modeltime, model bench at every corner
+     - undershoot 164.4 mV against 185.2 mV, release peak 1.2878 V against
+       1.2829 V, tt, 200 pF
+   * - 30
+     - Removing Cgd from the model moves its PSRR at 100 kHz by 1.6 dB to
+       1.8 dB, not the 3.4 dB that case 4 found for the first circuit, so
+       model_psrr cannot catch that slip.
+     - low
+     - The Cgd fault is caught by the model's own margin row at 10 mA, and
+       the 2 dB test of case 4 is a listed miss.
+     - fault model_cgd_removed, tests/test_model_cgd.tcl
+     - margin at 10 mA of 25.4 to 30.1 degrees without Cgd, against
+       at least 45

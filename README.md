@@ -13,12 +13,18 @@ output in 8 mV steps. A slew drive pulls GATE up or down while FB is outside
 a narrow window around VREF, so a load release or step is caught faster than
 the folded cascode alone can slew, and it is cut off in small signal.
 
-Every block is a hand-written SPICE subcircuit with sg13_hv devices, rppd
-resistors and cap_cmim capacitors, simulated in ngspice. The bias block,
+Every block is a SPICE subcircuit with sg13_hv devices, rppd resistors and
+cap_cmim capacitors, simulated in ngspice. Each is written by hand except
+the divider, whose regular netlist a short script types out. The bias block,
 the error amplifier, the slew drive, the divider and the two compensation
 blocks are drawn from the kit's device generators by Magic scripts, and the regulator benches
 simulate their extracted layouts (doc/layout.rst). The pass device stays a
 schematic with an estimated wire load.
+
+The datasheet, with the electrical characteristics, curves, trim procedure
+and application notes, is doc/datasheet.rst. The regulator has no clocked or
+synthesised logic (the trim pins are static levels decoded by transistors),
+so there is no place-and-route flow.
 
 ## 1 Block diagram
 
@@ -159,7 +165,9 @@ with 30 mismatch samples at its worst load and corner (doc/mismatch.rst).
 On the model at tt, `make longstep` runs 1000 pseudo-random load steps,
 `make ripple` gives PSRR against frequency with sine and square ripple on
 VIN, and `make modeltime` times the specified load step on the model
-against the transistors (doc/model.rst, section 6).
+against the transistors (doc/model.rst, section 6). `make curves` runs the
+benches at tt with their waveforms written out and plots the datasheet's
+curves into doc/ with matplotlib, which it installs into build/venv.
 
 ## 4 Layout of the repository
 
@@ -172,6 +180,6 @@ against the transistors (doc/model.rst, section 6).
 | signoff/ | the locked corners and rows, the configurations and the pending list |
 | longruns/ | decks and scripts of the long runs on the model, and their step and ripple measurements |
 | crossings/ | the configuration of the crossing runs |
-| scripts/ | set-up, test runner, trim procedure, EXTBlock step, layout picture, own layout rule script |
+| scripts/ | set-up, test runner, trim procedure, EXTBlock step, layout picture, own layout rule script, datasheet curves and characteristics table |
 | tests/ | own tests, their inputs in tests/cases/, planted faults in tests/faults/, known misses in tests/misses |
-| doc/ | design review, design failures, layout, own layout rule script and the model |
+| doc/ | datasheet, design review, design failures, layout, own layout rule script, mismatch table and the model |
