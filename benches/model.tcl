@@ -932,12 +932,13 @@ proc ::modelbench::fit_direction {name end near probe offset slope} {
     return [dict create current $end gain $gain window $window]
 }
 
-# Lag-lead filter and output pole of the pull-up from its response at two
-# frequencies, each relative to the low-frequency value. For each output
-# pole on a log grid from the middle frequency to ten times the top one, the
-# filter is solved exactly at the middle frequency, and the pole that best
-# predicts the complex response at the top one is kept. The mirrors behind
-# the filter have more than one pole, so the fit cannot be exact there.
+# Lag-lead filter and output poles of the pull-up from its response at two
+# frequencies, each relative to the low-frequency value. The output has two
+# equal poles, one a mirror. For each output pole on a log grid from the
+# middle frequency to ten times the top one, the filter is solved exactly at
+# the middle frequency, and the pole that best predicts the complex response
+# at the top one is kept. The drive has more poles than these, so the fit
+# cannot be exact there.
 proc ::modelbench::fit_filter {middle top f_middle f_top} {
     foreach value [concat $middle $top] {
         number $value
@@ -952,8 +953,8 @@ proc ::modelbench::fit_filter {middle top f_middle f_top} {
     for {set step 0} {$step <= 1000} {incr step} {
         set output [expr {$f_middle * 10 ** ($span * $step / 1000.0)}]
         set x [expr {$f_middle / $output}]
-        set u [expr {[lindex $middle 0] - [lindex $middle 1] * $x}]
-        set v [expr {[lindex $middle 1] + [lindex $middle 0] * $x}]
+        set u [expr {[lindex $middle 0] * (1 - $x * $x) - 2 * [lindex $middle 1] * $x}]
+        set v [expr {[lindex $middle 1] * (1 - $x * $x) + 2 * [lindex $middle 0] * $x}]
         if {!($v < 0 && $u < 1)} {
             continue
         }
@@ -965,7 +966,8 @@ proc ::modelbench::fit_filter {middle top f_middle f_top} {
         set pole [expr {$f_middle / $x_pole}]
         set zero [expr {$f_middle / $x_zero}]
         set filter [complex_divide [list 1.0 [expr {$f_top / $zero}]] [list 1.0 [expr {$f_top / $pole}]]]
-        lassign [complex_divide $filter [list 1.0 [expr {$f_top / $output}]]] re im
+        set y [expr {$f_top / $output}]
+        lassign [complex_divide $filter [list [expr {1 - $y * $y}] [expr {2 * $y}]]] re im
         set miss [expr {hypot($re - $top_re, $im - $top_im) / $top_size}]
         if {$best eq "" || $miss < [lindex $best 0]} {
             set best [list $miss $pole [expr {$x_zero / $x_pole}] $output]

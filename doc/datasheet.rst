@@ -198,7 +198,58 @@ benches at tt with their waveform written out and plots them with
 scripts/plot_curves.py. The blocks are the extracted layouts and the pass
 device is its schematic, as in the characteristics.
 
-@CURVES@
+The loop gain at 0 mA and 10 mA is shown below. The crossover moves from
+about 0.66 MHz at 0 mA to about 8 MHz at 10 mA as the output pole follows
+the load.
+
+.. image:: curve_loop.png
+   :alt: loop gain and phase at 0 mA and 10 mA, tt, 200 pF
+
+PSRR against frequency at 0 mA, 1 mA and 10 mA is shown below.
+
+.. image:: curve_psrr.png
+   :alt: PSRR against frequency at 0 mA, 1 mA and 10 mA, tt, 200 pF
+
+The specified load step, 0.1 mA to 10 mA and back with 1 us edges, is shown
+below at 50 pF and 200 pF.
+
+.. image:: curve_loadstep.png
+   :alt: VOUT on the 0.1 mA to 10 mA load step, tt
+
+Start-up from a 10 us VIN ramp is shown below. HOLD keeps the pass device
+off until VIN passes its threshold, IBIAS is present and the amplifier can
+serve FB.
+
+.. image:: curve_startup.png
+   :alt: start-up from a 10 us VIN ramp at 0 mA and 10 mA, tt, 200 pF
+
+The output error after trim at 27 C, over temperature for each of the 30
+mismatch samples of the trim bench, is shown below against the 15 mV
+limit.
+
+.. image:: curve_trim.png
+   :alt: output error after trim against temperature, 30 samples, tt
+
+The drawn blocks of the core are shown below, each from its GDS by
+``make pictures``. The layout note gives their floorplans and matching.
+
+.. image:: ldo_ea_layout.png
+   :alt: ldo_ea layout
+
+.. image:: ldo_bias_layout.png
+   :alt: ldo_bias layout
+
+.. image:: ldo_slew_layout.png
+   :alt: ldo_slew layout
+
+.. image:: ldo_divider_layout.png
+   :alt: ldo_divider layout
+
+.. image:: ldo_miller_layout.png
+   :alt: ldo_miller layout
+
+.. image:: ldo_feedforward_layout.png
+   :alt: ldo_feedforward layout
 
 7 Trim procedure
 ================

@@ -856,3 +856,17 @@ operating point passed by source stepping and the one before the AC
 analysis failed. The same sample converged with the sink removed or with
 SIGN at exactly half, and a SIGN ratio of 1.5 converged sample 18 but not
 sample 10, so no single device was found to cause it.
+
+39 Pull-up fit undecided at two crossings
+=========================================
+
+``make crossings`` on commit b282ab5 gave no model figure at ss, 125 C,
+1.62 V and at one other crossing, because the model bench's pull-up fit
+missed the drive's response at 10 MHz by 63 % and 66 %, above the 60 % at
+which the bench stops. A lag-lead filter with one output pole gives at most
+90 degrees of lag from the pole, while the drawn pull-up passes two mirrors
+and lags more there. The model's pull-up now has two equal output poles, and
+the fit solves the filter for each pair. ``signoff sim
+crossings/crossings.toml model --samples 0`` at the three corners and the
+six crossings then decided every fit, with model_psrr errors of 0.31 dB to
+0.55 dB.

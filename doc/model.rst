@@ -32,8 +32,8 @@ drive is cut off inside its window and proportional beyond it. Each direction
 gives i_max tanh(g x / i_max), where x is the error beyond the window edge,
 smoothed over window_soft, so small signal sees almost none of it. The
 pull-up senses FB through a lag-lead filter (pole f_filter, share
-filter_share above its zero), as the drawn block does, and each direction
-has one output pole. The Miller block is Rz in series with Cc from GATE to
+filter_share above its zero), as the drawn block does. The pull-up has two
+equal output poles, one for each mirror it passes, and the pull-down one. The Miller block is Rz in series with Cc from GATE to
 VOUT. The divider is a resistor of r_divider with its code 0000 tap at ratio,
 Cff across the upper leg, c_tap on the tap and r_mux to FB. The trim code
 scales the tap by 1 / (1 + trim_step x code).
@@ -81,7 +81,8 @@ measured at each corner, and the others keep the design values of the cells.
      - saturated current, transconductance and window edge of each direction
      - fitted, at the GATE levels of 0 mA and 10 mA
    * - f_filter, filter_share, f_pull_up, f_pull_down
-     - pull-up filter and the output pole of each direction
+     - pull-up filter, the pull-up's two equal output poles and the
+       pull-down's output pole
      - fitted, at 40 mV beyond VREF
    * - window_soft
      - knee of the window, 0.25 mV
@@ -146,10 +147,10 @@ two levels. The saturated current is the current at the end of the sweep.
 The transconductance and the window edge follow from the current and the
 AC slope at 40 mV, solved for the tanh shape. The pull-down's output pole
 comes from its magnitude at 10 MHz. For the pull-up, the filter is solved
-exactly at 1 MHz for each output pole on a log grid, and the pole that best
-predicts the complex response at 10 MHz is kept. Its mirrors have more than
-one pole, so that prediction is not exact, and a miss above 60 % stops the
-bench. FB is driven from the stiff side of the 20 kOhm reference resistor,
+exactly at 1 MHz for each pair of output poles on a log grid, and the pair
+that best predicts the complex response at 10 MHz is kept. The drive has
+more poles than these, so that prediction is not exact, and a miss above
+60 % stops the bench. FB is driven from the stiff side of the 20 kOhm reference resistor,
 because the filter's current would otherwise move VREF with FB.
 
 The bench prints the figures in the following table.
@@ -239,7 +240,9 @@ OpenVAF's own form of C(bias) x ddt(V) stopped transients (cahoot-rail:
 failures, section 33).
 The model has no start-up hold, so GATE is not held at VIN while VIN rises.
 The slew drive has no lockout between its directions and no SIGN cut of the
-pull-up, and it fits one tanh shape and one output pole to each direction. The trim code scales the code 0000 tap, which ignores the small
+pull-up, and it fits one tanh shape to each direction, two equal output
+poles to the pull-up and one to the pull-down. The trim code scales the
+code 0000 tap, which ignores the small
 change of the Cff pair when the tap moves. The resistive part of the slew
 drive's input filter at FB is left out, because it loads FB by less than
 3 uS at 1 MHz.
@@ -483,4 +486,5 @@ within a few millivolts of its edge, while the drawn drive is proportional
 beyond its window (about 370 uS up and 33 uS down at tt) and its pull-up
 sees only part of the fast rise of FB. The rest of the undershoot gap is
 not traced. The model has neither the lockout between the directions nor
-the SIGN cut of the pull-up, and each direction has only one output pole.
+the SIGN cut of the pull-up, and its output poles are fitted at two
+frequencies only.

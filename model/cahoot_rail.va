@@ -9,7 +9,7 @@ module cahoot_rail(VIN, VSS, VOUT, VREF, IBIAS, TRIM3, TRIM2, TRIM1, TRIM0);
     inout VIN, VSS, VOUT, VREF, IBIAS, TRIM3, TRIM2, TRIM1, TRIM0;
     electrical VIN, VSS, VOUT, VREF, IBIAS, TRIM3, TRIM2, TRIM1, TRIM0;
     electrical GATE, MID, FFN, TAP, FB, SENSE, SLOPE_GS, SLOPE_GD;
-    electrical LAG, PULL_UP, PULL_DOWN;
+    electrical LAG, PULL_UP_FIRST, PULL_UP, PULL_DOWN;
 
     // -----------------------------------------------------------------------
     // Parameters
@@ -160,7 +160,10 @@ module cahoot_rail(VIN, VSS, VOUT, VREF, IBIAS, TRIM3, TRIM2, TRIM1, TRIM0);
 
         // Output poles of the two current mirrors. Each current is carried in
         // uA as a node voltage, so it converges against vntol like a voltage.
-        I(PULL_UP, VSS)   <+ V(PULL_UP, VSS) - 1e6 * i_up;
+        // The pull-up passes two mirrors in turn, so it gets two equal poles.
+        I(PULL_UP_FIRST, VSS) <+ V(PULL_UP_FIRST, VSS) - 1e6 * i_up;
+        I(PULL_UP_FIRST, VSS) <+ ddt(V(PULL_UP_FIRST, VSS)) / (2 * `M_PI * f_pull_up);
+        I(PULL_UP, VSS)   <+ V(PULL_UP, VSS) - V(PULL_UP_FIRST, VSS);
         I(PULL_UP, VSS)   <+ ddt(V(PULL_UP, VSS)) / (2 * `M_PI * f_pull_up);
         I(PULL_DOWN, VSS) <+ V(PULL_DOWN, VSS) - 1e6 * i_down;
         I(PULL_DOWN, VSS) <+ ddt(V(PULL_DOWN, VSS)) / (2 * `M_PI * f_pull_down);

@@ -44,7 +44,7 @@ proc filter_response {pole share output frequency} {
     set x_zero [expr {$frequency / $zero}]
     set x_out  [expr {$frequency / $output}]
     set filter [modelbench::complex_divide [list 1.0 $x_zero] [list 1.0 $x_pole]]
-    return [modelbench::complex_divide $filter [list 1.0 $x_out]]
+    return [modelbench::complex_divide $filter [list [expr {1 - $x_out * $x_out}] [expr {2 * $x_out}]]]
 }
 
 # The drive and swing decks run on the stand-in cells of known values

@@ -13,14 +13,17 @@ RHD  HOLD  VSS   1Meg
 
 * ---- slew drive -------------------------------------------------------------
 * lag-lead filter of 300 kOhm and 1 pF on the pull-up sense, with a share of
-* one third above its zero, then a tanh-limited drive beyond each window and
-* one output pole for each direction
+* one third above its zero, then a tanh-limited drive beyond each window,
+* two equal output poles for the pull-up and one for the pull-down
 .subckt ldo_slew VIN VSS FB VREF GATE VBP VBN HOLD
 RF1  FB    FILT  200k
 RF2  FILT  FCAP  100k
 CF   FCAP  VSS   1p
 BUP  UPN   VSS   V={up_sign*up_max*tanh(up_gain*max(v(FILT)-v(VREF)-up_window, 0)/up_max)}
-RUP  UPN   UPP   1k
+RUP  UPN   UPM   1k
+CUM  UPM   VSS   {1/(2*3.141592653589793*1k*up_pole)}
+EUP  UPB   VSS   UPM   VSS   1
+RUB  UPB   UPP   1k
 CUP  UPP   VSS   {1/(2*3.141592653589793*1k*up_pole)}
 GUP  VIN   GATE  UPP   VSS   1
 BDN  DNN   VSS   V={down_max*tanh(down_gain*max(v(VREF)-v(FB)-down_window, 0)/down_max)}
