@@ -214,6 +214,51 @@ of ngspice at tt on one thread.
      - 60.8
      - 7.92
 
+``signoff sim crossings/crossings.toml model --samples 0`` at each corner,
+on the working tree that became commit afee043 (the pull-up with two output
+poles), gave the same figures at the three corners and the following ones
+at the six crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Crossing
+     - Transistors (dB)
+     - Model (dB)
+     - Error (dB)
+     - Model margin at 0 mA (deg)
+   * - ss, 125 C, 1.62 V
+     - 20.18
+     - 19.86
+     - 0.31
+     - 47.0
+   * - ss, -40 C, 1.98 V
+     - 22.52
+     - 22.11
+     - 0.40
+     - 50.1
+   * - ff, 125 C, 1.62 V
+     - 23.08
+     - 22.65
+     - 0.43
+     - 47.1
+   * - ff, -40 C, 1.98 V
+     - 25.55
+     - 25.00
+     - 0.55
+     - 47.5
+   * - ss, -40 C, 1.62 V, bcs passives
+     - 24.12
+     - 23.68
+     - 0.44
+     - 48.1
+   * - ff, 125 C, 1.98 V, wcs passives
+     - 22.12
+     - 21.69
+     - 0.43
+     - 49.0
+
 Before the slew fit, the same runs gave 23.09 dB, 21.21 dB and 24.35 dB
 with margins at 10 mA of 62.9, 78.4 and 59.9 degrees. The design values of
 the slew drive had a 2 mV knee at a 10 mV edge, which put about 1 uS from FB
@@ -276,10 +321,9 @@ run folder of ``signoff sim signoff/cahoot_rail.toml model --corner tt``,
 which they run first when it is missing. Each model deck uses the model
 bench's sources (VREF through 20 kOhm, IBIAS with 10 MOhm, TRIM at 0000),
 and each transient uses gear integration with reltol of 1e-4. The figures
-below were made on the working tree that became the commit adding the slew
-fit, with the model bench run by ``signoff sim signoff/cahoot_rail.toml
-model --corner tt,ss_cold,ff_hot -j 2`` and the loadstep bench by ``make
-modeltime``.
+below were made by ``make longstep``, ``make ripple`` and ``make
+modeltime`` at commit afee043, whose pull-up has two output poles, with the
+model bench and the loadstep bench run afresh by the targets.
 
 6.1 Load-step sequence
 ----------------------
@@ -315,19 +359,19 @@ The distributions are given in the following table. No step exceeded
      - 0.1
      - 25.8
      - 127.8
-     - 140.3
+     - 140.7
      - 220 (0.13 to 8.69 mA)
    * - release peak, 200 pF (V)
      - 485
      - 1.1981
-     - 1.2303
-     - 1.2757
-     - 1.2844
+     - 1.2302
+     - 1.2751
+     - 1.2838
      - 311 (9.63 to 0.12 mA)
    * - settling, 200 pF (us)
      - 1000
      - 0
-     - 1.134
+     - 1.150
      - 1.479
      - 1.508
      - 175 (0.17 to 9.69 mA)
@@ -336,24 +380,24 @@ The distributions are given in the following table. No step exceeded
      - 0.1
      - 24.7
      - 126.4
-     - 143.6
+     - 143.2
      - 220
    * - release peak, 50 pF (V)
      - 485
      - 1.1981
-     - 1.2304
-     - 1.2872
-     - 1.2991
+     - 1.2302
+     - 1.2867
+     - 1.2987
      - 311
    * - settling, 50 pF (us)
      - 1000
      - 0
-     - 1.151
+     - 1.211
      - 1.480
      - 1.514
      - 175
 
-Each capacitance took 12.1 s (200 pF) and 10.7 s (50 pF) of ngspice on one
+Each capacitance took 12.3 s (200 pF) and 10.0 s (50 pF) of ngspice on one
 thread. Section 6.3 shows that the model reads the undershoot of the
 specified step about 21 mV low and its release peak 5 mV high, so the
 undershoot distribution is still somewhat optimistic.
@@ -420,14 +464,14 @@ The sine runs agree with AC to 0.04 dB, as the following table shows.
      - 9.69 / 9.70
 
 A square ripple of 50 mV peak-to-peak about 1.80 V, at 100 kHz with 10 ns
-edges and 10 mA, gave 128.6 mV peak-to-peak on VOUT at 50 pF and 95.7 mV at
+edges and 10 mA, gave 128.9 mV peak-to-peak on VOUT at 50 pF and 96.2 mV at
 200 pF, against 65.2 mV and 50.2 mV with the design values of the slew
 drive (commit 56940b0). The settled output moved by 0.031 mV between the
 two VIN levels. The rise with the fitted drive was not traced further, and
 the square ripple was not compared with the transistors. The tables above
 come from ``tclsh longruns/ripple.tcl``, which ``make ripple`` runs before
 it plots. The plot ``doc/model_ripple.png`` is drawn by
-longruns/plot_ripple.py from the run of commit 56940b0 and was not redrawn.
+longruns/plot_ripple.py from the same run.
 
 .. image:: model_ripple.png
 
@@ -458,28 +502,28 @@ one thread.
      - -20.87
    * - release peak (V)
      - 1.2829
-     - 1.2878
-     - 0.0049
+     - 1.2873
+     - 0.0043
    * - settling after the rising edge (us)
      - 1.495
      - 1.528
      - 0.033
    * - settling after the falling edge (us)
      - 1.558
-     - 1.508
-     - -0.049
+     - 1.481
+     - -0.077
    * - wall time for 60 us (s)
-     - 30.38
-     - 0.054
-     - ratio 563
+     - 29.54
+     - 0.060
+     - ratio 492
 
-The model ran 11.02 ms of steps in 12.1 s, so the same sequence on
+The model ran 11.02 ms of steps in 12.3 s, so the same sequence on
 transistors would take about 1.5 h for each capacitance, scaled by simulated
 time from the 60 us run.
 
 With the fitted slew drive the model's undershoot is 0.89 of the
-transistors' (164.4 mV against 185.2 mV), its release peak is 4.9 mV high,
-and both settling times are within 0.05 us. With the design values of the
+transistors' (164.4 mV against 185.2 mV), its release peak is 4.3 mV high,
+and both settling times are within 0.08 us. With the design values of the
 drive (commit 56940b0) the same target gave 120.4 mV, 1.2248 V, 1.374 us
 and 1.076 us. The design values made the drive a switch that gave 30 uA
 within a few millivolts of its edge, while the drawn drive is proportional
