@@ -383,14 +383,14 @@ the following table, from @MODEL_RUN@.
 @MODEL_TABLE@
 
 On the specified load step at tt and 200 pF (``make modeltime``), the model
-gave 164.4 mV of undershoot, a release peak of 1.2878 V and settling of
-1.53 us and 1.51 us, against 185.2 mV, 1.2829 V, 1.50 us and 1.56 us on
-the transistors, and ran 563 times faster. Its undershoot reads about 21 mV
+gave 164.4 mV of undershoot, a release peak of 1.2873 V and settling of
+1.53 us and 1.48 us, against 185.2 mV, 1.2829 V, 1.50 us and 1.56 us on
+the transistors, and ran 492 times faster. Its undershoot reads about 21 mV
 low, so the long-run undershoot below is somewhat optimistic.
 
 The long runs on the model at tt are given in the following table, from
-``make longstep`` and ``make ripple`` on the working tree of the slew fit
-(behavioural model note, section 6). The load-step sequence has 1000 steps
+``make longstep`` and ``make ripple`` at commit afee043 (behavioural model
+note, section 6). The load-step sequence has 1000 steps
 between load levels drawn log-uniformly from 0.1 mA to 10 mA with a fixed
 seed, with 1 us edges and 10 us dwell.
 
@@ -405,26 +405,26 @@ seed, with 1 us edges and 10 us dwell.
    * - undershoot, 200 pF
      - 25.8 mV
      - 127.8 mV
-     - 140.3 mV
+     - 140.7 mV
    * - undershoot, 50 pF
      - 24.7 mV
      - 126.4 mV
-     - 143.6 mV
+     - 143.2 mV
    * - release peak, 200 pF
-     - 1.2303 V
-     - 1.2757 V
-     - 1.2844 V
+     - 1.2302 V
+     - 1.2751 V
+     - 1.2838 V
    * - release peak, 50 pF
-     - 1.2304 V
-     - 1.2872 V
-     - 1.2991 V
+     - 1.2302 V
+     - 1.2867 V
+     - 1.2987 V
    * - settling to 12 mV, 200 pF
-     - 1.134 us
+     - 1.150 us
      - 1.479 us
      - 1.508 us
    * - settling to 12 mV, 50 pF
-     - 1.151 us
-     - 1.480 us
+     - 1.211 us
+     - 1.479 us
      - 1.514 us
 
 No step of the sequence exceeded 300 mV of undershoot, 1.32 V or 5 us. The
@@ -433,8 +433,8 @@ because the sequence runs at tt only and the model has no mismatch.
 
 The model's PSRR against frequency at 200 pF is given in the following
 table (``make ripple``). A square ripple of 50 mV peak-to-peak at 100 kHz
-with 10 ns edges on VIN, at 10 mA, gave 95.7 mV peak-to-peak on VOUT at
-200 pF and 128.6 mV at 50 pF, almost all of it in the first 0.2 us after
+with 10 ns edges on VIN, at 10 mA, gave 96.2 mV peak-to-peak on VOUT at
+200 pF and 128.9 mV at 50 pF, almost all of it in the first 0.2 us after
 each edge, and 0.03 mV between the settled levels. That square-ripple
 result was not compared with the transistors.
 

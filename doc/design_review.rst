@@ -512,8 +512,8 @@ the following table.
        amplifier's slew current and swing, are fitted from block runs of
        the drawn ldo_slew and ldo_ea at each corner (failures, sections 34
        to 37).
-     - make modeltime, model bench at every corner
-     - undershoot 164.4 mV against 185.2 mV, release peak 1.2878 V against
+     - make modeltime at commit afee043, model bench at every corner
+     - undershoot 164.4 mV against 185.2 mV, release peak 1.2873 V against
        1.2829 V, tt, 200 pF
    * - 30
      - Removing Cgd from the model moves its PSRR at 100 kHz by 1.6 dB to
