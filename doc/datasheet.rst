@@ -364,6 +364,63 @@ The runs outside CI are given in the following table.
    * - ``make ripple``
      - the model's ripple spectra (section 10)
 
+The locked rows were also run at the six crossings by ``make crossings`` at
+commit b282ab5. Every locked row was met there except model_psrr, whose fit
+was undecided at two crossings (failures, section 39) and which the model
+bench then met at all nine corners after the fix (behavioural model note,
+section 3). The own row release_peak, which the crossing run also holds,
+was missed. The worst figures over the three corners and six crossings are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 16 28
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - phase margin
+     - at least 45 deg
+     - 46.05 deg
+     - ss, 125 C, 1.62 V, 0 mA, 200 pF
+   * - PSRR at DC, 10 mA
+     - at least 46 dB
+     - 51.02 dB
+     - ss, 125 C, 1.62 V, 50 pF
+   * - PSRR at 100 kHz, 10 mA
+     - at least 20 dB
+     - 20.18 dB
+     - ss, 125 C, 1.62 V, 200 pF
+   * - undershoot
+     - at most 300 mV
+     - 253.4 mV
+     - ss, 125 C, 1.62 V, 50 pF
+   * - settling
+     - at most 5 us
+     - 2.23 us
+     - ff, 125 C, 1.98 V, wcs passives, 200 pF
+   * - start-up time
+     - at most 30 us
+     - 12.15 us
+     - ss_cold, 10 mA, 200 pF
+   * - start-up peak
+     - at most 1.32 V
+     - 1.234 V
+     - ff, 125 C, 1.98 V, wcs passives, 0 mA, 200 pF
+   * - model against transistors, PSRR at 100 kHz
+     - at most 3 dB
+     - 0.55 dB
+     - ff, -40 C, 1.98 V (commit afee043)
+   * - hold release (own row)
+     - 1.45 V to 1.60 V
+     - 1.574 V
+     - ss, -40 C, 1.98 V, 0 mA, 200 pF
+   * - release peak (own row)
+     - at most 1.32 V
+     - 1.354 V, missed
+     - ss, 125 C, 1.62 V, 50 pF
+
 10 Behavioural model
 ====================
 
