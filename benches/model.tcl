@@ -36,6 +36,8 @@ namespace eval ::modelbench {
     variable charge      1.602176634e-19
 }
 
+source [file join $::modelbench::root scripts ngspice_log.tcl]
+
 # ---------------------------------------------------------------------------
 # Numbers
 # ---------------------------------------------------------------------------
@@ -72,35 +74,10 @@ proc ::modelbench::setting {name} {
 # Reading ngspice output
 # ---------------------------------------------------------------------------
 
-# Lines of a log that void a run. A transient operating point that converged
-# is not among them, since the regulator needs it at some corners, and each
-# deck checks that VOUT regulates instead.
+# Lines of a log that void a run, with a deck's own refusal and any failed
+# step. Each deck checks that VOUT regulates.
 proc ::modelbench::faults {text} {
-    set patterns {
-        {^\s*(error|fatal)\M}
-        {error:}
-        {timestep too small}
-        {simulation\(s\) aborted}
-        {no such (vector|command)}
-        {is not available}
-        {could not|cannot open|unable to}
-        {^\s*undefined}
-        {does not regulate}
-        {failed}
-    }
-    set found {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {transient op (started|finished successfully)|source stepping failed|gmin stepping failed} $line]} {
-            continue
-        }
-        foreach pattern $patterns {
-            if {[regexp -nocase -- $pattern $line]} {
-                lappend found [string trim $line]
-                break
-            }
-        }
-    }
-    return $found
+    ngspicelog::faults $text {{does not regulate} {failed}}
 }
 
 # Every "name = value" line of the text, as a dict. Each name of the list

@@ -17,6 +17,7 @@ namespace eval ::trimbench {
 }
 
 source [file join $::trimbench::root scripts trim.tcl]
+source [file join $::trimbench::root scripts ngspice_log.tcl]
 
 # ---------------------------------------------------------------------------
 # Reading ngspice output
@@ -29,31 +30,10 @@ proc ::trimbench::number {word} {
     return [expr {double($word)}]
 }
 
-# Lines of the log that make a run worthless. A transient operating point
-# that converged is not among them, because the regulator's operating point
-# needs it at some temperatures and samples. Its VOUT is held to the
-# regulating window by trimbench::regulates instead.
+# Lines of the log that make a run worthless. VOUT of a transient operating
+# point is held to the regulating window by trimbench::regulates.
 proc ::trimbench::faults {text} {
-    set patterns {
-        {^\s*(error|fatal)\M}
-        {error:}
-        {timestep too small}
-        {simulation\(s\) aborted}
-        {no such (vector|command)}
-        {is not available}
-        {could not|cannot open|unable to}
-        {^\s*undefined}
-    }
-    set found {}
-    foreach line [split $text \n] {
-        foreach pattern $patterns {
-            if {[regexp -nocase -- $pattern $line]} {
-                lappend found [string trim $line]
-                break
-            }
-        }
-    }
-    return $found
+    ngspicelog::faults $text
 }
 
 # The value of a scalar print, such as "v(vout) = 1.19931e+00"

@@ -25,6 +25,12 @@ namespace eval ::testrun {
             }
         }
 
+        proc ::check::relative {actual expected tolerance} {
+            if {![string is double -strict $actual] || abs($actual - $expected) > $tolerance * abs($expected)} {
+                error "expected $expected within [expr {$tolerance * 100}] %, got \"$actual\""
+            }
+        }
+
         proc ::check::fails {script {pattern *}} {
             if {![catch {uplevel 1 $script} message]} {
                 error "no error from {$script}, which returned \"$message\""

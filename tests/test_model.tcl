@@ -7,12 +7,6 @@ source [file join $here .. benches model.tcl]
 set ::cases [file join $here cases]
 set ::scratch [file normalize [file join $here .. build tests model]]
 
-proc relative {actual expected tolerance} {
-    if {![string is double -strict $actual] || abs($actual - $expected) > $tolerance * abs($expected)} {
-        error "expected $expected within [expr {$tolerance * 100}] %, got \"$actual\""
-    }
-}
-
 # ---- known blocks -------------------------------------------------------------
 
 # Values of tests/cases/model_standin_cells.sp
@@ -111,7 +105,7 @@ proc synthetic_blocks {} {
 
 test spice_values {
     foreach {word value} {10m 0.01 200p 2e-10 1Meg 1e6 2u 2e-6 0 0 1.5e3 1500 3k 3000 47f 4.7e-14} {
-        relative [modelbench::spice_number $word] $value 1e-12
+        check::relative [modelbench::spice_number $word] $value 1e-12
     }
     foreach word {"" abc 10x 1.2.3 m NaN} {
         check::fails [list modelbench::spice_number $word]
@@ -127,8 +121,8 @@ test series_rc_known {
     set re [expr {$r / $denominator}]
     set im [expr {1.0 / ($w * $c) / $denominator}]
     lassign [modelbench::series_rc $re $im $modelbench::high] rz cc
-    relative $rz $r 0.01
-    relative $cc $c 0.01
+    check::relative $rz $r 0.01
+    check::relative $cc $c 0.01
 
     # a sign slip turns the capacitor into an inductor
     check::fails {modelbench::series_rc $re [expr {-$im}] $modelbench::high} "*no series RC*"
@@ -140,7 +134,7 @@ test pole_known {
         set ratio [expr {$f / $pole}]
         set re [expr {60e-6 / (1 + $ratio * $ratio)}]
         set im [expr {-60e-6 * $ratio / (1 + $ratio * $ratio)}]
-        relative [modelbench::pole $re $im $modelbench::top] $pole 0.01
+        check::relative [modelbench::pole $re $im $modelbench::top] $pole 0.01
     }
     # an inverted amplifier and a phase lead are refused
     check::fails {modelbench::pole -60e-6 -1e-6 $modelbench::top} "*not positive*"
@@ -153,7 +147,7 @@ test pass_fit_known {
     set full [ekv_point $::pass_known 0.93 0.6 $ut]
     set fitted [modelbench::fit_pass $zero $full $ut]
     dict for {name value} $::pass_known {
-        relative [dict get $fitted $name] $value 0.01
+        check::relative [dict get $fitted $name] $value 0.01
     }
 
     # gm off by a factor of 2 at either load moves n or is_pass far away
@@ -186,8 +180,8 @@ test pass_fit_undecided {
 
 test two_point_known {
     lassign [modelbench::two_point 0.01 54e-6 1.0 70e-6] base slope
-    relative $slope [expr {16e-6 / 0.99}] 1e-9
-    relative [expr {$base + $slope}] 70e-6 1e-9
+    check::relative $slope [expr {16e-6 / 0.99}] 1e-9
+    check::relative [expr {$base + $slope}] 70e-6 1e-9
     check::fails {modelbench::two_point 0.5 1 0.51 2} "*undecided*"
 }
 
@@ -195,19 +189,19 @@ test fit_known {
     lassign [synthetic_blocks] blocks levels
     set parameters [modelbench::fit $blocks $levels 1.8 27]
     dict for {name value} $::pass_known {
-        relative [dict get $parameters $name] $value 0.01
+        check::relative [dict get $parameters $name] $value 0.01
     }
     foreach {name value} {rz 19.5e3 cc 1.52e-12 cff 11.4e-12 r_divider 45.2e3 ratio 0.3332
             r_mux 3.0e3 c_tap 0.92e-12 f_amp 57e6 c_in 0.28e-12 cdb_pass 2.1e-12 c_wire 0.8e-12
             i_quiescent 40e-6 c_up 0.1e-12 c_down 0.15e-12} {
-        relative [dict get $parameters $name] $value 0.01
+        check::relative [dict get $parameters $name] $value 0.01
     }
 
     # the boost weight at each load comes from its pass current
     set weight_zero [expr {tanh([dict get $blocks pass zero current] / 2e-3)}]
     set weight_full [expr {tanh([dict get $blocks pass full current] / 2e-3)}]
-    relative [expr {[dict get $parameters gm_amp] + [dict get $parameters gm_boost] * $weight_zero}] 54e-6 0.01
-    relative [expr {[dict get $parameters gm_amp] + [dict get $parameters gm_boost] * $weight_full}] 70e-6 0.01
+    check::relative [expr {[dict get $parameters gm_amp] + [dict get $parameters gm_boost] * $weight_zero}] 54e-6 0.01
+    check::relative [expr {[dict get $parameters gm_amp] + [dict get $parameters gm_boost] * $weight_full}] 70e-6 0.01
 
     # Cgs and Cgd at each load come back through the inversion level
     set q_zero [dict get [modelbench::fit_pass [dict get $blocks pass zero] [dict get $blocks pass full] \
@@ -216,7 +210,7 @@ test fit_known {
     foreach {name value} {cgs 1.7e-12 cgd 0.45e-12} {
         set weak   [dict get $parameters ${name}_weak]
         set strong [dict get $parameters ${name}_strong]
-        relative [expr {$weak + ($strong - $weak) * $sigma}] $value 0.01
+        check::relative [expr {$weak + ($strong - $weak) * $sigma}] $value 0.01
     }
 }
 
@@ -248,33 +242,33 @@ test blocks_known {
     foreach load {zero full} {
         set pass [dict get $blocks pass $load]
         foreach {name key} {gm gm_pass gds gds_pass cgs cgs cgd cgd cdb cdb c_wire c_wire} {
-            relative [dict get $pass $name] [dict get $::known $key] 0.01
+            check::relative [dict get $pass $name] [dict get $::known $key] 0.01
         }
         set vsg [expr {1.8 - [dict get $::levels ${load}_gate]}]
         set vsd [expr {1.8 - [dict get $::levels ${load}_vout]}]
-        relative [dict get $pass current] [expr {0.045 * $vsg + 0.6e-3 * $vsd}] 0.01
+        check::relative [dict get $pass current] [expr {0.045 * $vsg + 0.6e-3 * $vsd}] 0.01
 
         set amp [dict get $blocks amp $load]
         foreach name {gm_amp g_up g_down c_up c_down c_in f_amp} {
             set key [expr {$name eq "gm_amp" ? "gm" : $name}]
-            relative [dict get $amp $key] [dict get $::known $name] 0.01
+            check::relative [dict get $amp $key] [dict get $::known $name] 0.01
         }
-        relative [dict get $amp gate] [dict get $::levels ${load}_gate] 0.01
-        relative [dict get $amp supply] [expr {1.8 / 45e3}] 0.01
+        check::relative [dict get $amp gate] [dict get $::levels ${load}_gate] 0.01
+        check::relative [dict get $amp supply] [expr {1.8 / 45e3}] 0.01
     }
 
     set miller [dict get $blocks miller]
     foreach {name key} {rz rz cc cc c_gate c_miller_gate c_out c_miller_out} {
-        relative [dict get $miller $name] [dict get $::known $key] 0.01
+        check::relative [dict get $miller $name] [dict get $::known $key] 0.01
     }
-    relative [dict get $blocks feedforward cff] 11.4e-12 0.01
-    relative [dict get $blocks feedforward c_out] 80e-15 0.01
+    check::relative [dict get $blocks feedforward cff] 11.4e-12 0.01
+    check::relative [dict get $blocks feedforward c_out] 80e-15 0.01
     set divider [dict get $blocks divider]
-    relative [dict get $divider r_divider] 45e3 0.01
-    relative [dict get $divider ratio] [expr {1.0 / 3}] 0.01
-    relative [dict get $divider r_mux] 3.3e3 0.01
-    relative [dict get $divider c_tap] 0.9e-12 0.01
-    relative [dict get $divider supply] [expr {1.8 / 900e3}] 0.01
+    check::relative [dict get $divider r_divider] 45e3 0.01
+    check::relative [dict get $divider ratio] [expr {1.0 / 3}] 0.01
+    check::relative [dict get $divider r_mux] 3.3e3 0.01
+    check::relative [dict get $divider c_tap] 0.9e-12 0.01
+    check::relative [dict get $divider supply] [expr {1.8 / 900e3}] 0.01
 }
 
 # An amplifier whose output falls as FB rises. The operating point still
@@ -291,7 +285,7 @@ test readings_known {
     set text "Circuit: x\nfull_vout = 1.2000000e+00\npsrr_100k_db        =  2.343512e+01\n"
     set values [modelbench::readings $text {full_vout psrr_100k_db}]
     check::equal [dict get $values full_vout] 1.2
-    relative [dict get $values psrr_100k_db] 23.43512 1e-12
+    check::relative [dict get $values psrr_100k_db] 23.43512 1e-12
 }
 
 test readings_missing_or_garbled {
@@ -324,8 +318,8 @@ test regulating_window {
 }
 
 test psrr_error_both_orders {
-    relative [modelbench::psrr_error 23.07 23.43] 0.36 1e-9
-    relative [modelbench::psrr_error 23.43 23.07] 0.36 1e-9
+    check::relative [modelbench::psrr_error 23.07 23.43] 0.36 1e-9
+    check::relative [modelbench::psrr_error 23.43 23.07] 0.36 1e-9
     check::equal [modelbench::psrr_error 20 20] 0.0
     check::fails {modelbench::psrr_error "" 23.4}
     check::fails {modelbench::psrr_error 23.4 NaN}

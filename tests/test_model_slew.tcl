@@ -7,12 +7,6 @@ source [file join $here .. benches model.tcl]
 set ::cases [file join $here cases]
 set ::scratch [file normalize [file join $here .. build tests model_slew]]
 
-proc relative {actual expected tolerance} {
-    if {![string is double -strict $actual] || abs($actual - $expected) > $tolerance * abs($expected)} {
-        error "expected $expected within [expr {$tolerance * 100}] %, got \"$actual\""
-    }
-}
-
 # ---- known drive --------------------------------------------------------------
 
 set ::drive_known {
@@ -37,7 +31,7 @@ proc drive_points {maximum gain window} {
     return $points
 }
 
-# Response of the lag-lead filter and one output pole, relative to DC
+# Response of the lag-lead filter and one output pole, check::relative to DC
 proc filter_response {pole share output frequency} {
     set zero [expr {$pole / $share}]
     set x_pole [expr {$frequency / $pole}]
@@ -82,9 +76,9 @@ proc standin_slew {{changes {}}} {
 test direction_known {
     foreach {maximum gain window} {40e-6 370e-6 9e-3 3e-6 33e-6 12e-3 30e-6 500e-6 5e-3} {
         set fit [modelbench::fit_direction drive {*}[drive_points $maximum $gain $window]]
-        relative [dict get $fit current] [lindex [drive_points $maximum $gain $window] 0] 1e-9
-        relative [dict get $fit gain] $gain 0.01
-        relative [dict get $fit window] $window 0.01
+        check::relative [dict get $fit current] [lindex [drive_points $maximum $gain $window] 0] 1e-9
+        check::relative [dict get $fit gain] $gain 0.01
+        check::relative [dict get $fit window] $window 0.01
     }
 }
 
@@ -124,9 +118,9 @@ test filter_known {
         set middle [filter_response $pole $share $output 1e6]
         set top    [filter_response $pole $share $output 1e7]
         set fit [modelbench::fit_filter $middle $top 1e6 1e7]
-        relative [dict get $fit f_filter] $pole 0.01
-        relative [dict get $fit filter_share] $share 0.01
-        relative [dict get $fit f_pull_up] $output 0.01
+        check::relative [dict get $fit f_filter] $pole 0.01
+        check::relative [dict get $fit filter_share] $share 0.01
+        check::relative [dict get $fit f_pull_up] $output 0.01
     }
 }
 
@@ -143,7 +137,7 @@ test filter_refuses {
 
 test half_point_known {
     set gates {0.5 0.4 0.3 0.2 0.1 0.0}
-    relative [modelbench::half_point $gates {8e-6 8e-6 7.9e-6 6e-6 2e-6 0}] 0.15 1e-9
+    check::relative [modelbench::half_point $gates {8e-6 8e-6 7.9e-6 6e-6 2e-6 0}] 0.15 1e-9
     check::fails {modelbench::half_point $gates {8e-6 8e-6 8e-6 8e-6 8e-6 7e-6}} "*never falls*"
     check::fails {modelbench::half_point $gates {-8e-6 -8e-6 0 0 0 0}} "*does not slew*"
     check::fails {modelbench::half_point $gates {8e-6 8e-6 x 0 0 0}} "*not a number*"
@@ -158,10 +152,10 @@ test slew_decks_known {
         i_pull_down down_max 0.03  g_pull_down down_gain 0.02  window_down down_window 0.03
         f_pull_down down_pole 0.05  i_slew i_slew 0.01  head_up head_up 0.02  head_down head_down 0.02
     } {
-        relative [dict get $fit $name] [dict get $::drive_known $key] $tolerance
+        check::relative [dict get $fit $name] [dict get $::drive_known $key] $tolerance
     }
-    relative [dict get $fit f_filter] [expr {1 / (2 * acos(-1) * 300e3 * 1e-12)}] 0.03
-    relative [dict get $fit filter_share] [expr {1.0 / 3}] 0.03
+    check::relative [dict get $fit f_filter] [expr {1 / (2 * acos(-1) * 300e3 * 1e-12)}] 0.03
+    check::relative [dict get $fit filter_share] [expr {1.0 / 3}] 0.03
 }
 
 # A pull-up wired to pull GATE down fails, and so does an edge moved
