@@ -31,7 +31,7 @@ proc drive_points {maximum gain window} {
     return $points
 }
 
-# Response of the lag-lead filter and one output pole, check::relative to DC
+# Response of the lag-lead filter and the output poles, relative to DC
 proc filter_response {pole share output frequency} {
     set zero [expr {$pole / $share}]
     set x_pole [expr {$frequency / $pole}]
