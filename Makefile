@@ -162,5 +162,16 @@ ripple: build $(PLOT_PYTHON)
 modeltime: build
 	tclsh longruns/modeltime.tcl
 
+# Characteristics tables of the datasheet, from the signoff runs of the last
+# make test (build/signoff/NAME). RUN names that run in each table.
+RUN ?= make test in this tree
+DATASHEET_CONFIGS := cahoot_rail ldo_bias ldo_ea ldo_slew ldo_divider ldo_miller ldo_feedforward
+
+datasheet:
+	@set -e; for name in $(DATASHEET_CONFIGS); do \
+	    tclsh scripts/datasheet_rows.tcl build/signoff/$$name "$(RUN)" > doc/datasheet_rows_$$name.rst; \
+	    echo "wrote doc/datasheet_rows_$$name.rst"; \
+	done
+
 clean:
 	rm -rf build spec

@@ -188,7 +188,58 @@ corner) are run outside CI by ``make crossings`` (section 9).
 5 Electrical characteristics
 ============================
 
-@CHARACTERISTICS@
+Every row of the specification and every own row is given below with its
+least, typical and greatest figure over the corners, conditions and mismatch
+samples that the row covers. The typical figure is the median of the tt
+figures without mismatch, and "--" marks a row with none. The tables are
+typed out by ``make datasheet`` (scripts/datasheet_rows.tcl) from the CI run
+on a clean clone of commit f0c3307, whose regulator verdict was SIGNOFF
+OPEN, with every failure in signoff/pending.
+
+Each row's text says whether its figure comes from the extracted layout,
+from transistors or from the model. In the regulator's runs the bias block,
+the amplifier, the slew drive, the divider and both compensation blocks are
+their extracted layouts (capacitance only) and the pass device is its
+schematic with an estimated gate wire load. signoff therefore writes "on the
+schematic" in the status of every regulator row, and the figures are those
+of the extracted blocks with the pass device attached. The rows named
+model_* are figures of the behavioural model (section 10).
+
+5.1 Regulator
+-------------
+
+.. include:: datasheet_rows_cahoot_rail.rst
+
+5.2 Drawn blocks
+----------------
+
+Each drawn block is signed off alone on its extracted layout, with its own
+rows and the project's own layout rules. The tables below come from the same
+CI run.
+
+ldo_bias:
+
+.. include:: datasheet_rows_ldo_bias.rst
+
+ldo_ea:
+
+.. include:: datasheet_rows_ldo_ea.rst
+
+ldo_slew:
+
+.. include:: datasheet_rows_ldo_slew.rst
+
+ldo_divider:
+
+.. include:: datasheet_rows_ldo_divider.rst
+
+ldo_miller:
+
+.. include:: datasheet_rows_ldo_miller.rst
+
+ldo_feedforward:
+
+.. include:: datasheet_rows_ldo_feedforward.rst
 
 6 Typical curves
 ================
@@ -271,10 +322,10 @@ than their difference.
 7. Hold the code for the life of the part. The pins are static levels and
    draw no current once settled.
 
-The trim bench (benches/trim.tcl) runs exactly these steps on every mismatch
-sample and then sweeps the trimmed output from -40 C to 125 C.
-Unpowered or floating pins must be avoided, because a floating gate of the
-level shifters can take any code. Tie every unused pin low.
+The trim bench (benches/trim.tcl) runs these steps on every mismatch sample
+and then sweeps the trimmed output from -40 C to 125 C. The benches drive
+every pin through 1 kOhm, and a floating pin is not covered by any row, so
+each pin must be driven or tied.
 
 8 Application notes
 ===================
@@ -284,17 +335,19 @@ level shifters can take any code. Tie every unused pin low.
 
 Every row assumes a load that draws 0 mA to 10 mA from VOUT with 50 pF to
 200 pF of on-chip capacitance beside it, and nothing else on the rail.
-A larger capacitor moves the output pole below the crossover at zero load and
-costs phase margin. A load that stops conducting below about 0.2 V, as logic
-does, is assumed by the start-up rows.
+No row covers more capacitance or a minimum of less. The start-up rows load
+VOUT with a resistor that draws the rated current at 1.20 V (120 Ohm for
+10 mA), and the load-step and trim benches with a current sink that lets go
+below about 0.2 V.
 
 8.2 IBIAS missing or late
 -------------------------
 
 The start-up hold keeps GATE at VIN, and the pass device off, until IBIAS is
-present. With IBIAS absent the output stays at @NOBIAS@ (row nobias_vout).
+present. With IBIAS absent the output stays at or below 0.066 V (row nobias_vout,
+worst at ff_hot with the IBIAS pin open).
 When IBIAS arrives 40 us after the VIN ramp, the output settles within
-@LATE_TIME@ of its arrival and peaks at @LATE_PEAK@ (rows startup_late_time
+2.98 us of its arrival and peaks at no more than 1.208 V (rows startup_late_time
 and startup_late_peak). No sequencing between VIN and IBIAS is needed.
 
 8.3 VREF out of range
@@ -302,26 +355,28 @@ and startup_late_peak). No sequencing between VIN and IBIAS is needed.
 
 The output is 3 x VREF times the trim ratio, so an error of VREF passes to
 the output in proportion. The start-up rows cover VREF from 0.38 V to 0.42 V.
-Outside that range the hold's replica may not release (low VREF) or the
-amplifier's input pair may leave its range (high VREF), and no row covers it.
+Outside that range no row covers the hold's release or the amplifier's
+input range, and the regulator is not specified there.
 
 8.4 Supply rejection above the crossover
 ----------------------------------------
 
 PSRR falls with frequency above about 1 kHz as the loop gain falls, and the
-rows hold it at 100 kHz and 10 mA only. At light load and above the
-crossover the rail follows VIN more closely. Above a few MHz PSRR turns
-negative, because the pass device's Cgs couples VIN onto GATE, which the
-amplifier no longer holds, and the ripple on VOUT then exceeds the ripple on
-VIN. Section 6 gives the curves at 0 mA, 1 mA and 10 mA. A supply with
-ripple above 1 MHz must be filtered before VIN.
+rows hold it at DC and at 100 kHz, at 10 mA only. The curves of section 6
+(tt, 200 pF, from ``make curves``) show the rest. At 0 mA PSRR has its
+least, 6.5 dB, near 700 kHz and rises again above it. At 1 mA it is below
+0 dB from 4 MHz to about 6 MHz (-1.3 dB at 5 MHz), and at 10 mA from
+6.3 MHz on (-5.0 dB at 10 MHz), so ripple there reaches VOUT larger than it
+is on VIN. A supply with ripple above 1 MHz
+must be filtered before VIN.
 
 8.5 Quiescent current at the fast corner
 ----------------------------------------
 
-The quiescent-current row holds at tt. At ff_hot the constant-gm bias and
-the divider draw more, @IQ_FF@ in the mismatch samples, and a budget for the
-worst corner must take that figure.
+The quiescent-current row holds at tt, where the regulator draws 66.2 uA.
+At ff_hot it draws 83.6 uA to 89.2 uA over 30 mismatch samples (``make
+mismatch`` on commit 3322ad0, whose cells are unchanged since), and a
+budget for the worst corner must take that figure.
 
 8.6 Logic
 ---------
@@ -435,9 +490,39 @@ corners beside the transistors. The model's description, fit and limits
 are in the behavioural model note.
 
 The model's agreement with the transistors at 10 mA and 200 pF is given in
-the following table, from @MODEL_RUN@.
+the following table, from the CI run on a clean clone of commit f0c3307.
 
-@MODEL_TABLE@
+.. list-table::
+   :header-rows: 1
+   :widths: 16 17 17 16 17 17
+
+   * - Corner
+     - PSRR 100 kHz, transistors (dB)
+     - PSRR 100 kHz, model (dB)
+     - Error (dB)
+     - Model margin, 0 mA (deg)
+     - Model margin, 10 mA (deg)
+   * - tt
+     - 23.43
+     - 22.98
+     - 0.45
+     - 47.5
+     - 63.9
+   * - ss_cold
+     - 21.45
+     - 21.10
+     - 0.35
+     - 50.8
+     - 79.5
+   * - ff_hot
+     - 24.76
+     - 24.23
+     - 0.52
+     - 47.0
+     - 60.8
+
+At the six crossings the error was 0.31 dB to 0.55 dB (behavioural model
+note, section 3).
 
 On the specified load step at tt and 200 pF (``make modeltime``), the model
 gave 164.4 mV of undershoot, a release peak of 1.2873 V and settling of
@@ -539,16 +624,16 @@ note. They are given in the following table.
      - Best figure
      - Reason
    * - release_peak (at most 1.32 V)
-     - @RELEASE_PEAK@
+     - 1.3275 V at ff_hot, 50 pF; 1.3538 V at the ss, 125 C, 1.62 V crossing
      - The slew drive's pull-up acts only once FB passes its window, and a
        stronger pull-up rings on the release ramp (failures, sections 23
        and 38).
    * - release_peak_samples (at most 1.32 V, 30 samples at tt)
-     - @RELEASE_SAMPLES@
+     - 1.3514 V, 8 of 30 samples above 1.32 V
      - The window edge moves with the comparator's and the amplifier's
        offsets (failures, sections 23 and 38).
    * - slew_idle_gm_samples (at most 1 uS, 30 samples)
-     - @IDLE_SAMPLES@
+     - 1.585 uS at tt, 0 mA, in 1 of 30 samples
      - A window wide enough for every sample raises the release peak
        (failures, sections 30 and 38).
    * - operating_point
@@ -561,8 +646,8 @@ note. They are given in the following table.
      - The second, lighter load range selected by pin is later work.
 
 The stretch rows are printed and gate nothing. PSRR at 100 kHz reaches
-@PSRR_STRETCH@ against the 30 dB stretch row, and the undershoot
-@UNDERSHOOT_STRETCH@ against the 150 mV stretch row.
+21.45 dB (ss_cold, 200 pF) against the 30 dB stretch row, and the undershoot
+215.3 mV (ff_hot, 50 pF) against the 150 mV stretch row.
 
 The planted fault that removes Cgd from the model is caught by the model's
 own phase margin row at 10 mA, not by model_psrr, because removing Cgd

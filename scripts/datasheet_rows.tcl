@@ -33,13 +33,19 @@ proc datasheet::names {report} {
         }
     }
 
-    # A row without a figure goes before the next row that has one
+    # A row without a figure goes before the next row that has one. Such a
+    # row cannot have passed, and a passing item without a figure (the list
+    # of corners) is not a row.
     set items {}
+    set failed {}
     foreach item [dict get $data checks spec items] {
         lappend items [dict get $item name]
+        if {[dict get $item status] ne "pass"} {
+            lappend failed [dict get $item name]
+        }
     }
     foreach name $items index [lsearch -all $items *] {
-        if {$name in $names} {
+        if {$name in $names || $name ni $failed} {
             continue
         }
         set at end
@@ -189,7 +195,11 @@ proc datasheet::rows {folder run} {
         lappend out "     - $unit"
         lappend out "     - $status"
     }
-    return [join $out \n]\n
+    set lines {}
+    foreach line $out {
+        lappend lines [string trimright $line]
+    }
+    return [join $lines \n]\n
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "datasheet_rows.tcl"} {

@@ -73,17 +73,19 @@ The top cell's ports are given in the following table.
 ## 2 Results
 
 The table below is spec/table.md of `signoff run signoff/cahoot_rail.toml`
-in the CI run (`.ci/run`) on a clean clone of commit 7047425, run on
-2026-12-25, whose verdict was SIGNOFF OPEN. ldo_bias, ldo_ea, ldo_slew,
-ldo_divider, ldo_miller and ldo_feedforward were simulated from their
-extracted layouts (capacitance only) and ldo_pass from its schematic with
-its estimated wire load, which the run notes. signoff writes "on the
-schematic" in the status column of every row of this configuration, so each
-figure here is on the extracted blocks with the pass device attached,
-except the rows that say "transistors", which the specification asks of the
-circuit and which ran on the same netlists. The model row waits for the
-model, and the rows that miss stand in signoff/pending with their figures.
-The rows from "VIN at the release" on are the project's own.
+in the CI run (`.ci/run`) on a clean clone of commit f0c3307, run on
+2026-12-25, whose verdict was SIGNOFF OPEN. The whole CI run took 1013 s.
+ldo_bias, ldo_ea, ldo_slew, ldo_divider, ldo_miller and ldo_feedforward were
+simulated from their extracted layouts (capacitance only) and ldo_pass from
+its schematic with its estimated wire load, which the run notes. signoff
+writes "on the schematic" in the status column of every row of this
+configuration, so each figure here is on the extracted blocks with the pass
+device attached, except the rows that say "transistors", which the
+specification asks of the circuit and which ran on the same netlists, and
+the rows that say "model", which are figures of the behavioural model. The
+rows that miss stand in signoff/pending with their figures. The rows from
+"VIN at the release" on are the project's own. The datasheet gives every
+row with its least, typical and greatest figure.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -101,28 +103,31 @@ The rows from "VIN at the release" on are the project's own.
 | Quiescent current at zero load, transistors | at most 80 | 66.15 | uA | tt | 66.15 | 66.15 | met on the schematic |
 | Untrimmed output, 0 and 10 mA, 1.62 and 1.98 V, typical corner, transistors | at least 1.188, at most 1.212 | 1.2014 | V | tt iload=0 vdd=1.62 | 1.1996 | 1.2014 | met on the schematic |
 | Untrimmed output within the trim range, 0 and 10 mA, 1.62 and 1.98 V, transistors | at least 1.144, at most 1.264 | 1.1995 | V | ff_hot iload=10m vdd=1.62 | 1.1995 | 1.2054 | met on the schematic |
-| Start-up to within 1 % of final from the ramp's start, transistors | at most 30 | 12.148 | us | ss_cold cload=50p iload=10m | 9.9514 | 12.148 | met on the schematic |
-| Highest output during start-up, transistors | at most 1.32 | 1.2316 | V | ff_hot cload=200p iload=0 | 1.1996 | 1.2316 | met on the schematic |
-| Model against transistors, PSRR at 100 kHz, 10 mA, extracted layout | at most 3 |  | dB |  |  |  | not measured |
-| VIN at the release of the start-up hold, 10 us ramp, transistors | at least 1.45, at most 1.6 | 1.5654 | V | ss_cold cload=50p iload=10m | 1.552 | 1.5654 | met on the schematic |
+| Start-up to within 1 % of final from the ramp's start, transistors | at most 30 | 12.145 | us | ss_cold cload=200p iload=10m | 9.9559 | 12.145 | met on the schematic |
+| Highest output during start-up, transistors | at most 1.32 | 1.2315 | V | ff_hot cload=200p iload=0 | 1.1996 | 1.2315 | met on the schematic |
+| Model against transistors, PSRR at 100 kHz, 10 mA, extracted layout | at most 3 | 0.5222 | dB | ff_hot cload=200p iload=10m | 0.34896 | 0.5222 | met on the schematic |
+| VIN at the release of the start-up hold, 10 us ramp, transistors | at least 1.45, at most 1.6 | 1.5653 | V | ss_cold cload=200p iload=0 | 1.5517 | 1.5653 | met on the schematic |
 | Loop phase margin, 30 mismatch samples, 0 mA, 200 pF, extracted layout | at least 45 | 45.882 | deg | ff_hot cload=200p iload=0 sample 7 | 45.882 | 48.381 | met on the schematic |
 | PSRR at 100 kHz, 10 mA, 30 mismatch samples, extracted layout | at least 20 | 20.497 | dB | ss_cold cload=200p iload=10m sample 7 | 20.497 | 26.024 | met on the schematic |
 | Highest output after the 10 to 0.1 mA release, 30 mismatch samples, 200 pF, transistors | at most 1.32 | 1.3514 | V | tt cload=200p sample 11 | 1.2746 | 1.3514 | missed on the schematic |
-| Start-up time, 30 mismatch samples, zero load, transistors | at most 30 | 12.102 | us | ss_cold cload=50p iload=0 sample 7 | 9.9595 | 12.102 | met on the schematic |
+| Start-up time, 30 mismatch samples, zero load, transistors | at most 30 | 12.092 | us | ss_cold cload=50p iload=0 sample 7 | 9.9443 | 12.092 | met on the schematic |
 | Start-up peak, 30 mismatch samples, zero load, transistors | at most 1.32 | 1.2249 | V | tt cload=50p iload=0 sample 28 | 1.189 | 1.2249 | met on the schematic |
-| Start-up time, IBIAS 1 to 3 uA, VREF 0.38 to 0.42 V, transistors | at most 30 | 12.391 | us | ss_cold cload=50p ibias=3u iload=0 vref=0.42 | 10.082 | 12.391 | met on the schematic |
+| Start-up time, IBIAS 1 to 3 uA, VREF 0.38 to 0.42 V, transistors | at most 30 | 12.39 | us | ss_cold cload=50p ibias=3u iload=0 vref=0.42 | 10.085 | 12.39 | met on the schematic |
 | Start-up peak, IBIAS 1 to 3 uA, VREF 0.38 to 0.42 V, transistors | at most 1.32 | 1.2867 | V | ff_hot cload=50p ibias=1u iload=0 vref=0.42 | 1.1412 | 1.2867 | met on the schematic |
 | Output over 3 x VREF after start-up, IBIAS 1 to 3 uA, VREF 0.38 to 0.42 V, transistors | at least 0.9533, at most 1.0533 | 1.0061 |  | ff_hot cload=50p ibias=1u iload=0 vref=0.38 | 1.001 | 1.0061 | met on the schematic |
-| Start-up time after a late IBIAS, from its arrival, transistors | at most 30 | 2.9824 | us | ss_cold bias_delay=40u cload=50p iload=10m | 1.8075 | 2.9824 | met on the schematic |
+| Start-up time after a late IBIAS, from its arrival, transistors | at most 30 | 2.9781 | us | ss_cold bias_delay=40u cload=50p iload=10m | 1.7977 | 2.9781 | met on the schematic |
 | Highest output with IBIAS 40 us after the VIN ramp, transistors | at most 1.32 | 1.2082 | V | ff_hot bias_delay=40u cload=200p iload=0 | 1.1996 | 1.2082 | met on the schematic |
-| Highest output with IBIAS absent, transistors | at most 1.32 | 0.065513 | V | ff_hot rbias=1T | 0.026551 | 0.065513 | met on the schematic |
+| Highest output with IBIAS absent, transistors | at most 1.32 | 0.065488 | V | ff_hot rbias=1T | 0.026542 | 0.065488 | met on the schematic |
 | Highest output after the 10 to 0.1 mA release, 1 us edge, transistors | at most 1.32 | 1.3275 | V | ff_hot cload=50p | 1.2829 | 1.3275 | missed on the schematic |
 | Highest output over repeated 0.1 to 10 mA edges, ss, -40 C, 1.98 V, transistors | at most 1.32 | 1.3054 | V | ss_cold cload=200p vdd=1.98 | 1.2924 | 1.3054 | met on the schematic |
 | Deepest undershoot over repeated 0.1 to 10 mA edges, ss, -40 C, 1.98 V, transistors | at most 300 | 173.14 | mV | ss_cold cload=200p vdd=1.98 | 170.24 | 173.14 | met on the schematic |
 | Peak-to-peak output at 10 mA, 2.5 us after a repeated edge, ss, -40 C, 1.98 V, transistors | at most 2 | 0.15349 | mV | ss_cold cload=200p vdd=1.98 | 0.15331 | 0.15349 | met on the schematic |
 | Peak-to-peak output at 0.1 mA, from 5 us after the last repeated edge, ss, -40 C, 1.98 V, transistors | at most 2 | 0.0010341 | mV | ss_cold cload=200p vdd=1.98 | 0.00027623 | 0.0010341 | met on the schematic |
 | Transconductance from FB into GATE of the idle slew drive, 1 kHz, transistors | at most 1 | 0.040952 | uS | ff_hot iload=10m | 0.00029404 | 0.040952 | met on the schematic |
-| Transconductance from FB into GATE of the idle slew drive, 1 kHz, mismatch samples, transistors | at most 1 | 0.54685 | uS | ff_hot iload=10m sample 17 | 0.010599 | 0.54685 | met on the schematic |
+| Transconductance from FB into GATE of the idle slew drive, 1 kHz, mismatch samples, transistors | at most 1 | 1.5849 | uS | tt iload=0 sample 17 | 3.8558e-05 | 1.5849 | missed on the schematic |
+| Loop phase margin at 0 mA, 200 pF, model | at least 45 | 46.961 | deg | ff_hot cload=200p iload=10m | 46.961 | 50.789 | met on the schematic |
+| Loop phase margin at 10 mA, 200 pF, model | at least 45 | 60.768 | deg | ff_hot cload=200p iload=10m | 60.768 | 79.549 | met on the schematic |
+| PSRR at 100 kHz, 10 mA, 200 pF, model | at least 20 | 21.104 | dB | ss_cold cload=200p iload=10m | 21.104 | 24.234 | met on the schematic |
 
 The mismatch table is in doc/mismatch.rst, the layout of each drawn block in
 doc/layout.rst, and the review cases with their runs in
@@ -167,7 +172,9 @@ On the model at tt, `make longstep` runs 1000 pseudo-random load steps,
 VIN, and `make modeltime` times the specified load step on the model
 against the transistors (doc/model.rst, section 6). `make curves` runs the
 benches at tt with their waveforms written out and plots the datasheet's
-curves into doc/ with matplotlib, which it installs into build/venv.
+curves into doc/ with matplotlib, which it installs into build/venv, and
+`make datasheet` types out the datasheet's characteristics tables from the
+signoff runs that `make test` leaves in build/signoff/.
 
 ## 4 Layout of the repository
 
