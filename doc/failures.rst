@@ -638,7 +638,7 @@ both samples in the same run, but it was not drawn in time and is not part
 of the committed drive, so the case stays open (signoff/pending).
 
 31 Release peak at the crossings and the cold pull-up window
-===========================================================
+============================================================
 
 The variant of section 30, run at the crossings (``signoff sim
 crossings/crossings.toml loadstep``) on its own working tree, gave release peaks
