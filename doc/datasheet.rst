@@ -10,7 +10,8 @@ cahoot-rail is a low-dropout regulator for on-chip logic. It takes 1.62 V to
 to 200 pF of the logic's own capacitance on the output. It needs no external
 capacitor and no bleeder current. A feedforward capacitor across the upper
 leg of the feedback divider puts a zero-pole pair at the zero-load crossover,
-so the loop is stable with the divider's own 26.6 uA as the only load.
+so the loop is stable with the divider's own current (26.6 uA at tt) as the
+only load.
 
 Features:
 
@@ -418,6 +419,12 @@ The runs outside CI are given in the following table.
      - the model on a long pseudo-random load-step sequence (section 10)
    * - ``make ripple``
      - the model's ripple spectra (section 10)
+   * - ``make modeltime``
+     - the specified load step on the model against the transistors
+       (section 10)
+   * - ``make datasheet``
+     - the characteristics tables of section 5, from the signoff runs of
+       the last ``make test``
 
 The locked rows were also run at the six crossings by ``make crossings`` at
 commit b282ab5. Every locked row was met there except model_psrr, whose fit
