@@ -153,6 +153,16 @@ proc ::modelbench::scalar_lines {quantities} {
 # Running ngspice
 # ---------------------------------------------------------------------------
 
+proc ::modelbench::read_text {path} {
+    if {![file exists $path]} {
+        error "modelbench: $path does not exist"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+
 proc ::modelbench::write {path text} {
     set file [open $path w]
     puts -nonewline $file $text
@@ -165,13 +175,8 @@ proc ::modelbench::simulate {deck} {
     set log    "[file rootname $deck].log"
     set errors "[file rootname $deck].err"
     set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b $deck > $log 2> $errors} message]
-
-    set file [open $log]
-    set text [read $file]
-    close $file
-    set file [open $errors]
-    set error_text [read $file]
-    close $file
+    set text [read_text $log]
+    set error_text [read_text $errors]
 
     if {$status} {
         error "modelbench: ngspice failed on [file tail $deck]: $message"
@@ -1148,9 +1153,7 @@ proc ::modelbench::parameter_text {parameters title} {
 
 # A parameter file as parameter_text writes it, comments aside
 proc ::modelbench::read_parameters {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
+    set text [read_text $path]
     set parameters {}
     foreach line [split $text \n] {
         set line [string trim $line]

@@ -9,16 +9,6 @@ namespace eval ::longrun {
 
 source [file join $::longrun::root benches model.tcl]
 
-proc ::longrun::read_text {path} {
-    if {![file exists $path]} {
-        error "longrun: $path does not exist"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
-
 proc ::longrun::osdi {} {
     variable root
     set path [file join $root build model cahoot_rail.osdi]
@@ -58,7 +48,7 @@ proc ::longrun::model_folders {corner} {
 
 # Temperature and supply of a run, from the header that signoff wrote
 proc ::longrun::conditions {header} {
-    set text [read_text $header]
+    set text [modelbench::read_text $header]
     if {![regexp -line {^\.temp\s+(\S+)\s*$} $text - temp]} {
         error "longrun: $header sets no .temp"
     }
@@ -86,7 +76,7 @@ proc ::longrun::model_run {corner} {
     }
     set folder [lindex $folders 0]
     set path [file join $folder parameters.txt]
-    set title [lindex [split [read_text $path] \n] 0]
+    set title [lindex [split [modelbench::read_text $path] \n] 0]
     if {![string match "# Model parameters at $corner,*" $title]} {
         error "longrun: $path is headed \"$title\", not a run at $corner"
     }
@@ -107,7 +97,7 @@ proc ::longrun::model_card {parameters} {
 # A committed deck with its @NAME@ fields filled in
 proc ::longrun::deck {template fields} {
     variable root
-    set text [read_text [file join $root $template]]
+    set text [modelbench::read_text [file join $root $template]]
     set map {}
     dict for {name value} $fields {
         lappend map @[string toupper $name]@ $value
@@ -123,29 +113,21 @@ proc ::longrun::deck {template fields} {
 # Running ngspice
 # ---------------------------------------------------------------------------
 
-# Runs a deck in its own folder on one thread and returns its log text and
-# the wall time in seconds. The log is checked as the model bench checks its
-# own, and a log without the deck's closing line, where one is given, marks
-# an unfinished run.
+# Runs a deck in its own folder through the model bench's runner, which
+# checks its log, and returns the log text and the wall time in seconds. A
+# log without the deck's closing line, where one is given, marks an
+# unfinished run.
 proc ::longrun::simulate {deck closing} {
-    set folder [file dirname [file normalize $deck]]
-    set name   [file rootname [file tail $deck]]
-    set here   [pwd]
-    cd $folder
-    set begin  [clock milliseconds]
-    set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b [file tail $deck] > $name.log 2> $name.err} message]
+    set here [pwd]
+    cd [file dirname [file normalize $deck]]
+    set begin [clock milliseconds]
+    set status [catch {modelbench::simulate [file tail $deck]} text]
     set seconds [expr {([clock milliseconds] - $begin) / 1000.0}]
     cd $here
-
-    set text   [read_text [file join $folder $name.log]]
-    set errors [read_text [file join $folder $name.err]]
     if {$status} {
-        error "longrun: ngspice failed on $deck: $message"
+        error $text
     }
-    set found [modelbench::faults "$text\n$errors"]
-    if {[llength $found]} {
-        error "longrun: $deck reported \"[lindex $found 0]\""
-    }
+
     if {$closing ne "" && [lsearch -exact [lmap line [split $text \n] {string trim $line}] $closing] < 0} {
         error "longrun: $deck stopped before \"$closing\""
     }
