@@ -4,6 +4,7 @@
 
 set here [file dirname [info script]]
 source [file join $here .. benches model.tcl]
+source [file join $here model_standin.tcl]
 set ::cases [file join $here cases]
 set ::scratch [file normalize [file join $here .. build tests model]]
 
@@ -33,14 +34,7 @@ set ::levels {
 }
 
 proc standin_blocks {{changes {}}} {
-    set values [dict merge $::known $changes]
-    file mkdir $::scratch
-    set header [file join $::scratch header.sp]
-    set lines [list ".temp 27" ".param vdd=1.8"]
-    dict for {name value} $values {
-        lappend lines ".param $name=$value"
-    }
-    modelbench::write $header "[join $lines \n]\n"
+    set header [standin_header $::scratch [dict merge $::known $changes]]
 
     set deck [file join $::scratch blocks.sp]
     modelbench::write $deck [modelbench::block_deck $header \

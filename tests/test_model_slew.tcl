@@ -4,6 +4,7 @@
 
 set here [file dirname [info script]]
 source [file join $here .. benches model.tcl]
+source [file join $here model_standin.tcl]
 set ::cases [file join $here cases]
 set ::scratch [file normalize [file join $here .. build tests model_slew]]
 
@@ -43,14 +44,7 @@ proc filter_response {pole share output frequency} {
 
 # The drive and swing decks run on the stand-in cells of known values
 proc standin_slew {{changes {}}} {
-    set values [dict merge $::drive_known $changes]
-    file mkdir $::scratch
-    set header [file join $::scratch header.sp]
-    set lines [list ".temp 27" ".param vdd=1.8"]
-    dict for {name value} $values {
-        lappend lines ".param $name=$value"
-    }
-    modelbench::write $header "[join $lines \n]\n"
+    set header [standin_header $::scratch [dict merge $::drive_known $changes]]
     set netlist [file join $::cases model_slew_standin.sp]
     set indices [list $modelbench::low $modelbench::high $modelbench::top]
 
