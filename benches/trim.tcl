@@ -30,12 +30,6 @@ proc ::trimbench::number {word} {
     return [expr {double($word)}]
 }
 
-# Lines of the log that make a run worthless. VOUT of a transient operating
-# point is held to the regulating window by trimbench::regulates.
-proc ::trimbench::faults {text} {
-    ngspicelog::faults $text
-}
-
 # The value of a scalar print, such as "v(vout) = 1.19931e+00"
 proc ::trimbench::scalar {text name} {
     set values {}
@@ -242,7 +236,8 @@ proc ::trimbench::ask {session commands} {
 proc ::trimbench::step {session commands} {
     set text [ask $session $commands]
     set errors [open [dict get $session errors]]
-    set found [faults "$text\n[read $errors]"]
+    # VOUT of a transient operating point is held by trimbench::regulates
+    set found [ngspicelog::faults "$text\n[read $errors]"]
     close $errors
     if {[llength $found]} {
         error "trimbench: ngspice reported \"[lindex $found 0]\" during \"[join $commands {; }]\""

@@ -113,13 +113,13 @@ test choose_code {
 # ---------------------------------------------------------------------------
 
 test faults_found {
-    set found [trimbench::faults [case trim_failed_op.txt]]
+    set found [ngspicelog::faults [case trim_failed_op.txt]]
     check::equal [llength $found] 5
     check::equal [lindex $found 0] "Error: Transient op failed, timestep too small"
     check::equal [lindex $found 2] {doAnalyses: OP:  Timestep too small; trouble with node "vref"}
 
     # a transient op that converged is judged by its VOUT instead
-    check::equal [trimbench::faults [case trim_transient_op.txt]] {}
+    check::equal [ngspicelog::faults [case trim_transient_op.txt]] {}
 }
 
 test regulating_window {
@@ -133,7 +133,7 @@ test regulating_window {
 
 test faults_clean {
     foreach name {trim_clean_stderr.txt trim_divider_op.txt trim_divider_down.txt trim_divider_up.txt} {
-        check::equal [trimbench::faults [case $name]] {}
+        check::equal [ngspicelog::faults [case $name]] {}
     }
 }
 
