@@ -10,8 +10,8 @@ cahoot-rail is a low-dropout regulator for on-chip logic. It takes 1.62 V to
 to 200 pF of the logic's own capacitance on the output. It needs no external
 capacitor and no bleeder current. A feedforward capacitor across the upper
 leg of the feedback divider puts a zero-pole pair at the zero-load crossover,
-so the loop is stable with the divider's own current (26.6 uA at tt) as the
-only load.
+so the loop is stable with the divider's own current (26.6 uA at tt, from a
+DC run of the divider at commit ffbe671) as the only load.
 
 Features:
 
@@ -21,7 +21,7 @@ Features:
 - start-up hold that keeps the pass device off until the input, IBIAS and
   the amplifier are ready, so a missing or late bias current is safe
 - slew drive for load releases and steps, cut off in small signal
-- quiescent current of 66 uA at zero load (tt, 27 C)
+- quiescent current of 66 uA at zero load (tt, 27 C, CI run on f0c3307)
 - drawn from the kit's device generators, except the pass device
 
 2 Block diagram
@@ -245,7 +245,8 @@ ldo_feedforward:
 6 Typical curves
 ================
 
-The curves below were made by ``make curves`` (section 9), which runs the
+The curves below were made by ``make curves`` (section 9) on commit
+afee043, which runs the
 benches at tt with their waveform written out and plots them with
 scripts/plot_curves.py. The blocks are the extracted layouts and the pass
 device is its schematic, as in the characteristics.
@@ -345,10 +346,11 @@ below about 0.2 V.
 -------------------------
 
 The start-up hold keeps GATE at VIN, and the pass device off, until IBIAS is
-present. With IBIAS absent the output stays at or below 0.066 V (row nobias_vout,
-worst at ff_hot with the IBIAS pin open).
-When IBIAS arrives 40 us after the VIN ramp, the output settles within
-2.98 us of its arrival and peaks at no more than 1.208 V (rows startup_late_time
+present. In the CI run on f0c3307, with IBIAS absent the output stayed at
+or below 0.066 V (row nobias_vout, worst at ff_hot with the IBIAS pin
+open).
+When IBIAS arrived 40 us after the VIN ramp, the output settled within
+2.98 us of its arrival and peaked at no more than 1.208 V (rows startup_late_time
 and startup_late_peak). No sequencing between VIN and IBIAS is needed.
 
 8.3 VREF out of range
@@ -364,7 +366,7 @@ input range, and the regulator is not specified there.
 
 PSRR falls with frequency above about 1 kHz as the loop gain falls, and the
 rows hold it at DC and at 100 kHz, at 10 mA only. The curves of section 6
-(tt, 200 pF, from ``make curves``) show the rest. At 0 mA PSRR has its
+(tt, 200 pF, from ``make curves`` on commit afee043) show the rest. At 0 mA PSRR has its
 least, 6.5 dB, near 700 kHz and rises again above it. At 1 mA it is below
 0 dB from 4 MHz to about 6 MHz (-1.3 dB at 5 MHz), and at 10 mA from
 6.3 MHz on (-5.0 dB at 10 MHz), so ripple there reaches VOUT larger than it
@@ -374,7 +376,8 @@ must be filtered before VIN.
 8.5 Quiescent current at the fast corner
 ----------------------------------------
 
-The quiescent-current row holds at tt, where the regulator draws 66.2 uA.
+The quiescent-current row holds at tt, where the regulator drew 66.2 uA in
+the CI run on f0c3307.
 At ff_hot it draws 83.6 uA to 89.2 uA over 30 mismatch samples (``make
 mismatch`` on commit 3322ad0, whose cells are unchanged since), and a
 budget for the worst corner must take that figure.
@@ -531,7 +534,8 @@ the following table, from the CI run on a clean clone of commit f0c3307.
 At the six crossings the error was 0.31 dB to 0.55 dB (behavioural model
 note, section 3).
 
-On the specified load step at tt and 200 pF (``make modeltime``), the model
+On the specified load step at tt and 200 pF (``make modeltime`` on commit
+afee043), the model
 gave 164.4 mV of undershoot, a release peak of 1.2873 V and settling of
 1.53 us and 1.48 us, against 185.2 mV, 1.2829 V, 1.50 us and 1.56 us on
 the transistors, and ran 492 times faster. Its undershoot reads about 21 mV
@@ -621,7 +625,8 @@ result was not compared with the transistors.
 
 The rows and items below are not met, and each stands in signoff/pending
 with its best figure and the attempts recorded in the design failures
-note. They are given in the following table.
+note. The figures come from the CI run on f0c3307 and from ``make
+crossings`` on commit b282ab5. They are given in the following table.
 
 .. list-table::
    :header-rows: 1

@@ -493,7 +493,9 @@ the following table.
        both rows stand in signoff/pending (failures, section 38). A window
        referred to the regulated level of FB was not tried.
      - release_peak, release_peak_samples, slew_idle_gm_samples
-     - @CASE27@
+     - committed drive, CI run on f0c3307: release peak 1.3275 V at ff_hot,
+       1.585 uS idle in one of 30 samples at tt; the variant, drawn: 1.3255 V
+       at tt and 1.3353 V at ff_hot with the idle rows met
    * - 28
      - The model's transient stopped in its first steps at 50 pF, because
        OpenVAF makes each C(bias) x dV/dt a hidden unknown that ngspice
