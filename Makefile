@@ -88,7 +88,7 @@ sim: build
 test: build
 	tclsh scripts/test.tcl
 
-# Every row at the locked corners and six crossings, by hand and outside CI
+# Every row at the locked corners and ten crossings, by hand and outside CI
 crossings: build
 	signoff run crossings/crossings.toml
 
@@ -165,7 +165,7 @@ modeltime: build
 # Characteristics tables of the datasheet, from the signoff runs of the last
 # make test (build/signoff/NAME). RUN names that run in each table.
 RUN ?= make test in this tree
-DATASHEET_CONFIGS := cahoot_rail ldo_bias ldo_ea ldo_slew ldo_divider ldo_miller ldo_feedforward
+DATASHEET_CONFIGS := cahoot_rail cahoot_rail_margin ldo_bias ldo_ea ldo_slew ldo_divider ldo_miller ldo_feedforward
 
 datasheet:
 	@set -e; for name in $(DATASHEET_CONFIGS); do \

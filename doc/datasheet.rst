@@ -182,9 +182,12 @@ samples with fixed seeds.
      - 125 C
      - 1.32 V
 
-Six crossings beyond these (slow and fast process at both temperature ends
-and both supply ends, and transistors against passives of the opposite
-corner) are run outside CI by ``make crossings`` (section 9).
+Ten crossings beyond these are run outside CI by ``make crossings``: slow
+and fast process at both temperature ends and both supply ends,
+transistors against passives of the opposite corner, typical transistors
+at 125 C with 1.62 V and 1.80 V, and slow transistors at 125 C beside bcs
+passives with 1.62 V and 1.98 V. CI also runs the phase margin and PSRR
+rows at the last four (section 9).
 
 5 Electrical characteristics
 ============================
@@ -241,6 +244,18 @@ ldo_miller:
 ldo_feedforward:
 
 .. include:: datasheet_rows_ldo_feedforward.rst
+
+5.3 Crossed corners
+-------------------
+
+The phase margin row at every load and both capacitances, and the two PSRR
+rows, are repeated at typical transistors at 125 C (1.62 V and 1.80 V) and
+at slow transistors at 125 C beside bcs passives (1.62 V and 1.98 V). The
+table below comes from ``signoff run signoff/cahoot_rail_margin.toml`` on the
+cells of commit ac18cfa, which are those of section 5.1. None of these
+corners is tt, so no typical figure is given.
+
+.. include:: datasheet_rows_cahoot_rail_margin.rst
 
 6 Typical curves
 ================
@@ -412,7 +427,7 @@ The runs outside CI are given in the following table.
    * - Command
      - Runs
    * - ``make crossings``
-     - every row at the three corners and six crossings
+     - every row at the three corners and ten crossings
    * - ``make mismatch``
      - each bench with 30 mismatch samples at its worst load, at tt and at
        its worst corner (min, mean and sigma in the mismatch table)
@@ -625,8 +640,9 @@ result was not compared with the transistors.
 
 The rows and items below are not met, and each stands in signoff/pending
 with its best figure and the attempts recorded in the design failures
-note. The figures come from the CI run on f0c3307 and from ``make
-crossings`` on commit b282ab5. They are given in the following table.
+note. The figures come from the CI run on f0c3307, from ``make
+crossings`` on commit b282ab5 and from the margin configuration's run on the
+cells of commit ac18cfa. They are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -635,6 +651,13 @@ crossings`` on commit b282ab5. They are given in the following table.
    * - Row or item
      - Best figure
      - Reason
+   * - phase_margin_crossed (at least 45 deg)
+     - 41.84 deg with slow transistors and bcs passives at 125 C, 1.62 V,
+       0 mA, 200 pF
+     - The zero-load output pole falls below the crossover when hot and
+       with bcs MIM. Three repairs reached 46 to 47 degrees, but each
+       redrew the mismatch samples, and in the new draws the slew drive
+       conducted at rest (failures, section 40).
    * - release_peak (at most 1.32 V)
      - 1.3275 V at ff_hot, 50 pF; 1.3538 V at the ss, 125 C, 1.62 V crossing
      - The slew drive's pull-up acts only once FB passes its window, and a

@@ -527,3 +527,28 @@ the following table.
      - fault model_cgd_removed, tests/test_model_cgd.tcl
      - margin at 10 mA of 25.4 to 30.1 degrees without Cgd, against
        at least 45
+
+8 Case found at the crossed corners
+===================================
+
+This case was found by the crossed corners of the margin configuration. It
+is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 25 18 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Figure
+   * - 40
+     - Zero-load margin below 45 degrees, slow transistors, bcs passives,
+       125 C.
+     - medium
+     - Not mended. Three repairs redrew the mismatch samples, where the
+       slew drive conducts at rest (failures, section 40).
+     - phase_margin_crossed
+     - 41.84 deg at 1.62 V

@@ -870,3 +870,104 @@ the fit solves the filter for each pair. ``signoff sim
 crossings/crossings.toml model --samples 0`` at the three corners and the
 six crossings then decided every fit, with model_psrr errors of 0.31 dB to
 0.55 dB.
+
+40 Phase margin below 45 degrees where transistors and passives cross
+======================================================================
+
+No run before put typical transistors at 125 C, or slow transistors beside
+bcs passives, so the zero-load margin there was never measured.
+``signoff run signoff/cahoot_rail_margin.toml`` on the cells of commit
+ac18cfa gave 41.84 degrees with slow transistors and bcs passives at
+125 C and 1.62 V, 42.07 degrees at 1.98 V, and 44.90 degrees and 44.98
+degrees with typical transistors at 125 C and 1.62 V and 1.80 V, all at
+0 mA and 200 pF, and 44.92 degrees at 10 uA with slow transistors and bcs
+passives.
+
+At zero load the pass device runs in weak inversion on the divider
+current, so its gm is Idiv / (n Ut) and falls as 1/T, while the
+constant-gm amplifier holds its own. Cc splits the poles, and the output
+pole gm_pass Cc / (Cgate CL) lies below the crossover. The crossover then
+goes as the square root of gm_amp gm_pass / (Cgate CL), and the ratio of the
+output pole to the crossover goes as Cc times the square root of
+gm_pass / (gm_amp Cgate CL). It falls when hot, and with bcs MIM, which
+lowers Cc while bcs rppd raises both gm values together. The Cff pair
+cannot make up the difference alone.
+
+Single changes were first tried on the schematic with ``signoff sim
+--schematic`` of the loop and psrr benches (scratch configuration with
+the crossed corners). The margin is at slow transistors, bcs passives,
+125 C, 1.62 V, 0 mA and 200 pF, and PSRR at 100 kHz is at ss, 125 C,
+1.62 V, 10 mA and 200 pF. The results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 16 28
+
+   * - Change
+     - Margin (deg)
+     - PSRR (dB)
+     - Cost
+   * - none (ac18cfa)
+     - 42.35
+     - 20.29
+     -
+   * - Rz 24, 30 and 40 kOhm
+     - 42.66, 43.11 and 43.83
+     - not run
+     - 10 mA margin at ff_hot 54.3, 45.4 and 37.1 degrees
+   * - Cc 2.0 pF
+     - 45.56
+     - 18.86
+     -
+   * - Cff of 11 units (14 pF)
+     - 44.03
+     - not run
+     -
+   * - pass device of 2.0 mm
+     - 43.10
+     - 20.19
+     - PSRR at DC 40.8 dB with slow transistors and bcs passives
+
+Cc buys margin at zero load and costs PSRR at 10 mA, so three attempts
+paid for a larger Cc with more boost, which adds gm only under load. Each
+was drawn and run whole with ``signoff run signoff/cahoot_rail.toml`` on its
+own working tree over ac18cfa (not committed).
+
+1. Tail of three units at rest, boost cap of four units, fold sinks of
+   4.5 units (so that ea_gain, which fell to 52.2 dB at tt, stayed above
+   53 dB), Cc of 1.7 pF and Cff of 15.2 pF in twelve units. The crossed
+   margin was 47.07 degrees on the schematic and PSRR 20.61 dB. The drawn
+   run failed repeat_peak (1.3237 V at ss_cold and 200 pF) and
+   phase_margin_samples (-36.1 degrees and 30.4 degrees in samples 28 and
+   17 at tt), and slew_idle_gm_samples rose to 20.1 uS.
+2. Tail as committed, boost cap of three units, Cc of 1.86 pF and Cff of
+   15.2 pF. The crossed margin was 46.74 degrees on the schematic and PSRR
+   20.30 dB. Drawn, every locked row was met with a least phase margin of
+   49.8 degrees, but phase_margin_samples failed (30.2 degrees and 33.2
+   degrees in samples 9 and 17 at tt), and slew_idle_gm_samples rose to
+   43.1 uS in sample 9, where FB stood only 2.7 mV above VREF.
+3. The amplifier's device count kept, with the two boost cap devices at
+   1.75 units each, Cc of 1.92 pF, Cff of 12.2 pF in nine units of 30 um,
+   and the pass device at 0.45 um (184 nA of leakage at ff_hot against
+   151 nA in the passleak bench). Drawn, the crossed configuration was met
+   (46.11 degrees, PSRR at DC 52.31 dB), PSRR at 100 kHz at the ss, 125 C,
+   1.62 V crossing was 20.33 dB against 20.18 dB, and every locked row was
+   met. startup_samples_time failed with 59.8 us in sample 20 at ss_cold,
+   and slew_idle_gm_samples rose to 43.4 uS in sample 20 at tt, where FB
+   stood 7.7 mV above VREF.
+
+Each attempt changed the drawn blocks, and in each the 30 samples were
+other draws than those of ac18cfa. The offsets at FB of the samples of
+attempt 3 at tt and 0 mA bore no relation to those of ac18cfa, sample by
+sample, although their spread was about the same (3.2 mV and 2.9 mV at one
+sigma). In the new draws the slew drive conducted at rest in one to three
+samples, and the loop or start-up of that sample failed with it. ``signoff
+sim signoff/cahoot_rail.toml slewidle --corner tt --at iload=0 --samples
+100`` gave one sample above 1 uS on ac18cfa (1.58 uS) and three on attempt
+3 (43.4 uS, 18.2 uS and 2.7 uS), so the committed drive also conducts at
+rest in some parts, and its 30 fixed samples happen to hold. Every attempt
+made slew_idle_gm_samples worse by far more than a tenth and failed a row
+that ac18cfa meets, so none was kept. The cells stay as at ac18cfa, and
+phase_margin_crossed stands in signoff/pending. The third attempt is the
+repair to take up once the slew drive no longer acts on a window referred
+to VREF.

@@ -109,14 +109,15 @@ proc datasheet::values {path} {
 }
 
 # Least, typical and greatest of one row. The typical value is the median
-# of the tt values without mismatch, empty where the row has none.
+# of the tt values without mismatch, empty where the row has none. Other
+# corners may start with tt (tt_hot), so the corner must be tt alone.
 proc datasheet::spread {pairs} {
     set all {}
     set typical {}
     foreach pair $pairs {
         lassign $pair where value
         lappend all $value
-        if {[string match "tt*" $where] && ![string match "*sample*" $where]} {
+        if {[regexp {^tt( |$)} $where] && ![string match "*sample*" $where]} {
             lappend typical $value
         }
     }

@@ -65,6 +65,16 @@ test samples_left_out_of_typical {
     check::equal [lrange [body [variant spec/values.csv $text]] 2 4] {40 40 80}
 }
 
+test other_tt_corners_left_out_of_typical {
+    set text "row,where,value,unit,netlist\ngain,tt_hot x=1,44,dB,schematic\ngain,tt x=1,50,dB,schematic\n"
+    append text "gain,tt,46,dB,schematic\ngain,tt_hot,60,dB,schematic\n"
+    append text "gain_stretch,ss_cold,41.5,dB,schematic\niq,tt,66,uA,schematic\n"
+    check::equal [lrange [body [variant spec/values.csv $text]] 2 4] {44 48 60}
+    set text "row,where,value,unit,netlist\ngain,tt_hot,44,dB,schematic\n"
+    append text "gain_stretch,ss_cold,41.5,dB,schematic\niq,tt,66,uA,schematic\n"
+    check::equal [lrange [body [variant spec/values.csv $text]] 2 4] {44 -- 44}
+}
+
 # ---------------------------------------------------------------------------
 # Bad input
 # ---------------------------------------------------------------------------

@@ -129,6 +129,21 @@ row with its least, typical and greatest figure.
 | Loop phase margin at 10 mA, 200 pF, model | at least 45 | 60.768 | deg | ff_hot cload=200p iload=10m | 60.768 | 79.549 | met on the schematic |
 | PSRR at 100 kHz, 10 mA, 200 pF, model | at least 20 | 21.104 | dB | ss_cold cload=200p iload=10m | 21.104 | 24.234 | met on the schematic |
 
+signoff/cahoot_rail_margin.toml repeats the phase margin row at every load
+and both capacitances, and the two PSRR rows, at four corners where
+transistors and passives cross: typical transistors at 125 C with 1.62 V
+and 1.80 V, and slow transistors at 125 C beside bcs passives with 1.62 V
+and 1.98 V. The table below is its spec/table.md from `signoff run
+signoff/cahoot_rail_margin.toml` on the cells of commit ac18cfa, which are
+those of the run above. The margin there stands in signoff/pending
+(cahoot-rail: failures, section 40).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Loop phase margin, 0 to 10 mA, 50 to 200 pF, transistors and passives crossed, extracted layout | at least 45 | 41.838 | deg | ss_hot_low_bcs cload=200p iload=0 | 41.838 | 109.33 | missed on the schematic |
+| PSRR at DC, 10 mA, transistors and passives crossed, extracted layout | at least 46 | 46.714 | dB | ss_hot_low_bcs cload=50p iload=10m | 46.714 | 63.682 | met on the schematic |
+| PSRR at 100 kHz, 10 mA, transistors and passives crossed, extracted layout | at least 20 | 21.579 | dB | tt_hot_low cload=200p iload=10m | 21.579 | 24.523 | met on the schematic |
+
 The mismatch table is in doc/mismatch.rst, the layout of each drawn block in
 doc/layout.rst, and the review cases with their runs in
 doc/design_review.rst.
@@ -165,7 +180,7 @@ regulator on transistors and prints their PSRR at 100 kHz and the model's
 phase margin (doc/model.rst). `make layout` alone draws the blocks
 into build/gds/, and `make pictures` renders them for doc/. Longer runs
 are made by hand and stay outside CI: `make crossings` repeats every row at
-six corners beyond the locked three, and `make mismatch` runs each bench
+ten corners beyond the locked three, and `make mismatch` runs each bench
 with 30 mismatch samples at its worst load and corner (doc/mismatch.rst).
 On the model at tt, `make longstep` runs 1000 pseudo-random load steps,
 `make ripple` gives PSRR against frequency with sine and square ripple on
