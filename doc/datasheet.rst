@@ -444,13 +444,13 @@ The runs outside CI are given in the following table.
      - the characteristics tables of section 5, from the signoff runs of
        the last ``make test``
 
-The locked rows were also run at the six crossings by ``make crossings`` at
-commit b282ab5. Every locked row was met there except model_psrr, whose fit
-was undecided at two crossings (failures, section 39) and which the model
-bench then met at all nine corners after the fix (behavioural model note,
-section 3). The own row release_peak, which the crossing run also holds,
-was missed. The worst figures over the three corners and six crossings are
-given in the following table.
+The locked rows were also run at the ten crossings by ``make crossings`` on
+the working tree that became commit 76edb40, whose cells are those of
+commit ac18cfa. Every locked row was met there except the phase margin,
+which fell to 41.84 degrees with slow transistors beside bcs passives at
+125 C (section 11). The own row release_peak, which the crossing run also
+holds, was missed. The worst figures over the three corners and ten
+crossings are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -462,12 +462,12 @@ given in the following table.
      - Where
    * - phase margin
      - at least 45 deg
-     - 46.05 deg
-     - ss, 125 C, 1.62 V, 0 mA, 200 pF
+     - 41.84 deg, missed
+     - ss, 125 C, 1.62 V, bcs passives, 0 mA, 200 pF
    * - PSRR at DC, 10 mA
      - at least 46 dB
-     - 51.02 dB
-     - ss, 125 C, 1.62 V, 50 pF
+     - 46.71 dB
+     - ss, 125 C, 1.62 V, bcs passives
    * - PSRR at 100 kHz, 10 mA
      - at least 20 dB
      - 20.18 dB
@@ -491,7 +491,7 @@ given in the following table.
    * - model against transistors, PSRR at 100 kHz
      - at most 3 dB
      - 0.55 dB
-     - ff, -40 C, 1.98 V (commit afee043)
+     - ff, -40 C, 1.98 V
    * - hold release (own row)
      - 1.45 V to 1.60 V
      - 1.574 V
@@ -500,6 +500,61 @@ given in the following table.
      - at most 1.32 V
      - 1.354 V, missed
      - ss, 125 C, 1.62 V, 50 pF
+
+The four crossings added last are typical transistors at 125 C with 1.62 V
+and 1.80 V, and slow transistors at 125 C beside bcs passives with 1.62 V
+and 1.98 V. Their worst figures from the same run are given in the
+following table, and CI holds the phase margin and PSRR rows there through
+signoff/cahoot_rail_margin.toml (section 5.3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 16 28
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - phase margin
+     - at least 45 deg
+     - 41.84 deg, missed
+     - ss, 125 C, 1.62 V, bcs passives, 0 mA, 200 pF
+   * - phase margin, typical transistors
+     - at least 45 deg
+     - 44.90 deg, missed
+     - tt, 125 C, 1.62 V, 0 mA, 200 pF
+   * - PSRR at DC, 10 mA
+     - at least 46 dB
+     - 46.71 dB
+     - ss, 125 C, 1.62 V, bcs passives
+   * - PSRR at 100 kHz, 10 mA
+     - at least 20 dB
+     - 21.58 dB
+     - tt, 125 C, 1.62 V, 200 pF
+   * - undershoot
+     - at most 300 mV
+     - 236.0 mV
+     - tt, 125 C, 1.62 V, 50 pF
+   * - settling
+     - at most 5 us
+     - 2.17 us
+     - tt, 125 C, 1.62 V, 200 pF
+   * - start-up time
+     - at most 30 us
+     - 11.66 us
+     - tt, 125 C, 1.62 V, 10 mA, 50 pF
+   * - start-up peak
+     - at most 1.32 V
+     - 1.230 V
+     - ss, 125 C, 1.98 V, bcs passives, 0 mA, 200 pF
+   * - model against transistors, PSRR at 100 kHz
+     - at most 3 dB
+     - 0.48 dB
+     - ss, 125 C, 1.98 V, bcs passives
+   * - release peak (own row)
+     - at most 1.32 V
+     - 1.343 V, missed
+     - tt, 125 C, 1.62 V, 50 pF
 
 10 Behavioural model
 ====================
@@ -546,8 +601,8 @@ the following table, from the CI run on a clean clone of commit f0c3307.
      - 47.0
      - 60.8
 
-At the six crossings the error was 0.31 dB to 0.55 dB (behavioural model
-note, section 3).
+At the ten crossings the error was 0.31 dB to 0.55 dB (``make crossings``
+on the working tree that became commit 76edb40).
 
 On the specified load step at tt and 200 pF (``make modeltime`` on commit
 afee043), the model
@@ -640,9 +695,9 @@ result was not compared with the transistors.
 
 The rows and items below are not met, and each stands in signoff/pending
 with its best figure and the attempts recorded in the design failures
-note. The figures come from the CI run on f0c3307, from ``make
-crossings`` on commit b282ab5 and from the margin configuration's run on the
-cells of commit ac18cfa. They are given in the following table.
+note. The figures come from the CI run on f0c3307 and from ``make
+crossings`` on the working tree that became commit 76edb40. They are given
+in the following table.
 
 .. list-table::
    :header-rows: 1
