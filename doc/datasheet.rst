@@ -413,7 +413,8 @@ compensation blocks are simulated from their drawn layouts, extracted by
 Magic with capacitance only, and the pass device from its schematic with an
 estimated gate wire load. signoff, the project's sign-off command, runs every
 bench at the three corners and with mismatch samples where a row asks for
-them, and holds each figure to its row. Only its verdict SIGNOFF PASS is
+them, and the loop and PSRR benches also at the four crossed corners of
+section 5.3, and holds each figure to its row. Only its verdict SIGNOFF PASS is
 signed off. Each drawn block also passes the kit's KLayout DRC with zero
 errors and netgen LVS, and the project's own rule script (LU.b and the
 wide-line spacing rules).
