@@ -46,12 +46,14 @@ if vout_v < 1.0 or vout_v > 1.4
   print vout_v
 else
   print vout_v fb_offset_mv
-  ac lin 1 1k 1k
-  let idle_gm_us = abs(i(VSENSE))*1e6
-  print idle_gm_us
-  ac lin 1 1meg 1meg
-  let idle_gm_1meg_us = abs(i(VSENSE))*1e6
-  print idle_gm_1meg_us
+  * Both frequencies in one run, since each AC run solves the operating
+  * point again. ngspice gives a single point for lin 2, so the run takes
+  * 1 kHz, 500.5 kHz and 1 MHz.
+  ac lin 3 1k 1meg
+  let sense = abs(i(VSENSE))*1e6
+  let idle_gm_us = sense[0]
+  let idle_gm_1meg_us = sense[2]
+  print idle_gm_us idle_gm_1meg_us
 end
 .endc
 .end

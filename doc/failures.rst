@@ -971,3 +971,29 @@ that ac18cfa meets, so none was kept. The cells stay as at ac18cfa, and
 phase_margin_crossed stands in signoff/pending. The third attempt is the
 repair to take up once the slew drive no longer acts on a window referred
 to VREF.
+
+41 Smaller failures met with section 40
+=======================================
+
+The Cc units of 17.75 um in the third attempt failed KLayout's M5.b
+(0.21 um metal5 space) once in ``signoff run signoff/ldo_miller.toml``,
+because the metal5 pad of the via stack above Rz's upper head came within
+0.07 um of the bottom plate once the plate grew past about 17.5 um units.
+The layout script of that attempt raised the stack to 0.21 um above the
+plate. The attempt was not kept, so the committed script is unchanged and
+serves the committed 15.8 um units.
+
+``make datasheet`` took every corner whose name begins with tt as
+typical, so the crossed corners tt_hot and tt_hot_low gave the margin table
+a typical figure of 60.35 degrees. The generator now takes the corner tt
+alone, and tests/test_datasheet_rows.tcl holds a case with tt_hot.
+
+The whole CI run on a clean clone of 502d5cd took 173 core-min of user time,
+over the project's budget of 150. Every bench that starts from DC spends
+most of its time in operating points (about 7 s each, in failed gmin
+stepping and then source stepping), and slewidle solved three per run. It
+now takes both of its frequencies from one AC run. A first try with
+``ac lin 2 1k 1meg`` stopped with "indexing a scalar", because ngspice gives
+a single point for lin 2, so the run takes three points. Skipping gmin
+stepping (``gminsteps=0``) halved one loop run but sent it to the transient
+fallback and moved its margin by 0.002 degrees, so it was not taken.
