@@ -531,8 +531,9 @@ the following table.
 8 Case found at the crossed corners
 ===================================
 
-This case was found by the crossed corners of the margin configuration. It
-is given in the following table.
+This case was found by the crossed corners of the margin configuration,
+and its figure comes from ``signoff run signoff/cahoot_rail_margin.toml`` on
+the cells of commit ac18cfa. It is given in the following table.
 
 .. list-table::
    :header-rows: 1

@@ -894,8 +894,9 @@ lowers Cc while bcs rppd raises both gm values together. The Cff pair
 cannot make up the difference alone.
 
 Single changes were first tried on the schematic with ``signoff sim
---schematic`` of the loop and psrr benches (scratch configuration with
-the crossed corners). The margin is at slow transistors, bcs passives,
+--schematic`` of the loop and psrr benches (a scratch configuration with the
+crossed corners, on working trees over ac18cfa), as were the schematic
+figures of the attempts below. The margin is at slow transistors, bcs passives,
 125 C, 1.62 V, 0 mA and 200 pF, and PSRR at 100 kHz is at ss, 125 C,
 1.62 V, 10 mA and 200 pF. The results are given in the following table.
 
