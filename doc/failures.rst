@@ -966,9 +966,15 @@ samples, and the loop or start-up of that sample failed with it. ``signoff
 sim signoff/cahoot_rail.toml slewidle --corner tt --at iload=0 --samples
 100`` gave one sample above 1 uS on ac18cfa (1.58 uS) and three on attempt
 3 (43.4 uS, 18.2 uS and 2.7 uS), so the committed drive also conducts at
-rest in some parts, and its 30 fixed samples happen to hold. Every attempt
-made slew_idle_gm_samples worse by far more than a tenth and failed a row
-that ac18cfa meets, so none was kept. The cells stay as at ac18cfa, and
+rest in some parts, and its 30 fixed samples happen to hold. The met
+mismatch rows also held on samples 31 to 60 of the committed cells
+(``signoff sim signoff/cahoot_rail.toml --samples 60`` of loop at tt and
+ff_hot, psrr at ss_cold, startup at tt and ss_cold and trim at tt, on a
+clean copy of commit 38ca08a, whose cells are those of ac18cfa): the least
+margin was 45.84 degrees, PSRR at 100 kHz 20.73 dB, start-up 11.97 us and
+1.217 V, and the trimmed error 5.23 mV. Every attempt made
+slew_idle_gm_samples worse by far more than a tenth and failed a row that
+ac18cfa meets, so none was kept. The cells stay as at ac18cfa, and
 phase_margin_crossed stands in signoff/pending. The third attempt is the
 repair to take up once the slew drive no longer acts on a window referred
 to VREF.
