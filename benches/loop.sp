@@ -5,6 +5,8 @@
 * curves=1 writes the waveform for the datasheet plots
 .param curves=0
 .csparam curves_on={curves}
+* trim bits, all 0 (code 0000) unless a run sets them
+.param trim3=0 trim2=0 trim1=0 trim0=0
 
 * ---- sources ----------------------------------------------------------------
 VIN VIN 0 {vdd}
@@ -12,10 +14,14 @@ VREF0 VREF0 0 0.4
 RREF VREF0 VREF 20k
 IBIAS VIN IBIAS 2u
 RBIAS VIN IBIAS 10Meg
-RT3 TRIM3 0 1k
-RT2 TRIM2 0 1k
-RT1 TRIM1 0 1k
-RT0 TRIM0 0 1k
+VT3 DRIVE3 0 {trim3*vlogic}
+VT2 DRIVE2 0 {trim2*vlogic}
+VT1 DRIVE1 0 {trim1*vlogic}
+VT0 DRIVE0 0 {trim0*vlogic}
+RT3 DRIVE3 TRIM3 1k
+RT2 DRIVE2 TRIM2 1k
+RT1 DRIVE1 TRIM1 1k
+RT0 DRIVE0 TRIM0 1k
 
 * ---- leaves wired as in cahoot_rail, probe at FB ----------------------------
 XBIAS VIN 0 IBIAS VREF VBP VBN VCN VCP HOLD ldo_bias
