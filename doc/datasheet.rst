@@ -111,9 +111,13 @@ The pins are given in the following table.
 4 Operating conditions
 ======================
 
-The rows of section 5 hold over the conditions of the following table. The
-start-up rows with their bias errors cover the IBIAS and VREF ranges, and
-the benches feed each input through the source impedance given.
+The rows of section 5 hold over the conditions of the following table, at
+the bias and trim code given here. The start-up rows with their bias errors
+cover the IBIAS and VREF ranges, and the trim accuracy row takes each
+mismatch sample at its own trimmed code. Every other row of the regulator is
+measured with VREF at 0.40 V, IBIAS at 2 uA and code 0000, and section 7
+gives the rows that move at other codes. The benches feed each input through
+the source impedance given.
 
 .. list-table::
    :header-rows: 1
@@ -338,6 +342,111 @@ than their difference.
    gives +56 mV and code 1000 gives -64 mV at nominal.
 7. Hold the code for the life of the part. The pins are static levels and
    draw no current once settled.
+
+The multiplexer moves FB along the divider string while Cff stays on the
+code-0000 tap (FFN). In the runs of the two tables below, the phase margin
+falls at every downward code and PSRR at 100 kHz at every upward code. At
+125 C the phase margin is below its limit at codes 1000 to 1010 at ff_hot,
+and PSRR at 100 kHz at codes 0010 to 0111 with slow transistors, wcs
+passives and 1.62 V. PSRR at DC, where Cff plays no part, also falls at
+upward codes, and with slow transistors, bcs passives, 125 C and 1.62 V it
+is below its limit at codes 0101 to 0111. No row of section 5 runs the loop
+or PSRR bench at a code other than 0000, so these misses stand in
+signoff/pending as trim_code_rows. Other codes were run at the corners of
+the two tables alone.
+
+The phase margin at the downward codes at ff_hot, 0 mA and 200 pF is given
+in the following table, from ``signoff sim signoff/cahoot_rail.toml loop
+--corner ff_hot --samples 0 --at iload=0 --at cload=200p --at trim3=1
+--at trim2=0,1 --at trim1=0,1 --at trim0=0,1`` on commit 42f7cc5, and at
+code 0000 from the same command with every bit at 0. The limit is 45
+degrees.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Code
+     - VOUT
+     - Phase margin
+   * - 0000
+     - 1.2053 V
+     - 46.43 deg
+   * - 1111
+     - 1.1973 V
+     - 46.20 deg
+   * - 1110
+     - 1.1886 V
+     - 45.94 deg
+   * - 1101
+     - 1.1809 V
+     - 45.71 deg
+   * - 1100
+     - 1.1733 V
+     - 45.48 deg
+   * - 1011
+     - 1.1649 V
+     - 45.24 deg
+   * - 1010
+     - 1.1567 V
+     - 44.99 deg
+   * - 1001
+     - 1.1493 V
+     - 44.77 deg
+   * - 1000
+     - 1.1413 V
+     - 44.53 deg
+
+PSRR at the upward codes with slow transistors at 125 C and 1.62 V, 10 mA
+and 200 pF, is given in the following table, from ``signoff sim
+crossings/crossings.toml psrr --corner ss_hot_low --samples 0 --at trim3=0
+--at trim2=0,1 --at trim1=0,1 --at trim0=0,1`` (wcs passives) and ``signoff
+sim signoff/cahoot_rail_margin.toml psrr --corner ss_hot_low_bcs`` with the
+same settings (bcs passives), both on commit 42f7cc5. The limits are 20 dB
+at 100 kHz and 46 dB at DC. PSRR at DC with wcs passives stayed between
+49.76 dB and 51.02 dB, and the figures at 50 pF were within 0.01 dB of
+those at 200 pF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Code
+     - 100 kHz, wcs passives
+     - 100 kHz, bcs passives
+     - DC, bcs passives
+   * - 0000
+     - 20.18 dB
+     - 22.68 dB
+     - 46.71 dB
+   * - 0001
+     - 20.01 dB
+     - 22.49 dB
+     - 46.56 dB
+   * - 0010
+     - 19.86 dB
+     - 22.34 dB
+     - 46.41 dB
+   * - 0011
+     - 19.67 dB
+     - 22.13 dB
+     - 46.23 dB
+   * - 0100
+     - 19.48 dB
+     - 21.93 dB
+     - 46.04 dB
+   * - 0101
+     - 19.29 dB
+     - 21.72 dB
+     - 45.86 dB
+   * - 0110
+     - 19.10 dB
+     - 21.51 dB
+     - 45.66 dB
+   * - 0111
+     - 18.87 dB
+     - 21.27 dB
+     - 45.46 dB
 
 The trim bench (benches/trim.tcl) runs these steps on every mismatch sample
 and then sweeps the trimmed output from -40 C to 125 C. The benches drive
@@ -696,9 +805,10 @@ result was not compared with the transistors.
 
 The rows and items below are not met, and each stands in signoff/pending
 with its best figure and the attempts recorded in the design failures
-note. The figures come from the CI run on f0c3307 and from ``make
-crossings`` on the working tree that became commit 76edb40. They are given
-in the following table.
+note. The figures come from the CI run on f0c3307, from ``make
+crossings`` on the working tree that became commit 76edb40 and from the
+runs at other trim codes of section 7. They are given in the following
+table.
 
 .. list-table::
    :header-rows: 1
@@ -732,6 +842,11 @@ in the following table.
      - Newton loses its way in the load-tracking boost, and the fixes
        that converged cost PSRR at the hot crossing (failures, sections 8
        and 15).
+   * - trim_code_rows (the phase margin and PSRR rows away from code 0000)
+     - 44.53 deg at ff_hot, code 1000, and 18.87 dB at 100 kHz with slow
+       transistors at 125 C, 1.62 V, code 0111 (section 7)
+     - Cff stays on the code-0000 tap while FB moves with the code
+       (failures, section 42).
    * - light_load_range
      - not built
      - The second, lighter load range selected by pin is later work.

@@ -553,3 +553,31 @@ the cells of commit ac18cfa. It is given in the following table.
        slew drive conducts at rest (failures, section 40).
      - phase_margin_crossed
      - 41.84 deg at 1.62 V
+
+9 Case found away from code 0000
+================================
+
+This case concerns the trim codes that the trim procedure of the datasheet
+accepts. Its figures come from ``signoff sim`` of the loop and psrr benches
+with the trim bits set, on commit 42f7cc5 (cahoot-rail: datasheet, section
+7). It is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 25 18 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Figure
+   * - 41
+     - Cff stays on the code-0000 tap while FB moves with the code.
+       Phase margin falls at downward codes and PSRR at upward codes.
+     - medium
+     - Not mended. A Cff that follows the code is the repair to try
+       (failures, section 42).
+     - trim_code_rows in signoff/pending, signoff sim with the trim bits set
+     - 44.53 deg at ff_hot, code 1000, and 18.87 dB at 100 kHz at ss, 125 C,
+       1.62 V, code 0111

@@ -1004,3 +1004,22 @@ now takes both of its frequencies from one AC run. A first try with
 a single point for lin 2, so the run takes three points. Skipping gmin
 stepping (``gminsteps=0``) halved one loop run but sent it to the transient
 fallback and moved its margin by 0.002 degrees, so it was not taken.
+
+42 Phase margin and PSRR away from code 0000
+=============================================
+
+The multiplexer of ldo_divider takes FB from the tap of the code, while Cff
+is wired to the code-0000 tap (FFN). Away from code 0000 the zero and pole
+that Cff sets at FB therefore sit elsewhere than the loop was sized for,
+and the phase margin falls at downward codes and PSRR at 100 kHz at upward
+codes. PSRR at DC, where Cff plays no part, falls at upward codes too.
+There the divider feeds back a smaller fraction of a higher output, so the
+loop gain and the headroom across the pass device at 1.62 V are both
+smaller, and which of the two takes the DC figure below its limit was not
+run apart. The runs, the codes that miss and every figure are given in the
+datasheet (cahoot-rail: datasheet, section 7).
+
+The circuit is not mended. The repair to try is a Cff that follows the
+code, through a switch beside each tap of the multiplexer, and loop and
+PSRR rows at the far codes come with it. Until then the miss stands in
+signoff/pending as trim_code_rows.

@@ -138,6 +138,11 @@ signoff/cahoot_rail_margin.toml` on the cells of commit ac18cfa, which are
 those of the run above. The margin there stands in signoff/pending
 (cahoot-rail: failures, section 40).
 
+The loop and PSRR rows run at trim code 0000. Away from it, the phase margin
+and PSRR miss their limits at some codes at 125 C, because Cff stays on the
+code-0000 tap, and this stands in signoff/pending as trim_code_rows
+(cahoot-rail: datasheet, section 7).
+
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Loop phase margin, 0 to 10 mA, 50 to 200 pF, transistors and passives crossed, extracted layout | at least 45 | 41.838 | deg | ss_hot_low_bcs cload=200p iload=0 | 41.838 | 109.33 | missed on the schematic |
