@@ -204,9 +204,9 @@ signoff runs that `make test` leaves in build/signoff/.
 | benches/ | one ngspice deck per bench, and the Tcl commands of the trim and model benches |
 | model/ | the Verilog-A model of the regulator |
 | layout/ | one Magic Tcl script per drawn block, whose GDS goes to build/gds/, and shared procedures in layout/lib/ |
-| signoff/ | the locked corners and rows, the configurations and the pending list |
+| signoff/ | the locked corners and rows, the configurations, the pending list, and in signoff/include/ the regulator's cells and ngspice settings, which its three configurations include |
 | longruns/ | decks and scripts of the long runs on the model, and their step and ripple measurements |
-| crossings/ | the configuration of the crossing runs |
+| crossings/ | the configuration of the crossing runs, and the four crossed corners that signoff/cahoot_rail_margin.toml also includes |
 | scripts/ | set-up, test runner, trim procedure, EXTBlock step, layout picture, own layout rule script, datasheet curves and characteristics table |
 | tests/ | own tests, their inputs in tests/cases/, planted faults in tests/faults/, known misses in tests/misses |
 | doc/ | datasheet, design review, design failures, layout, own layout rule script, mismatch table and the model |
